@@ -1,0 +1,46 @@
+start-up from a 1 us supply ramp, seeded from the circuit's own noise
+.include ../cells/flosonic.spice
+.include ../cells/flosonic_open.spice
+.include parts/saw_bvd.spice
+.include parts/lmatch.spice
+
+* noise current across the resonator, sized from the .noise run below
+.param sigma=1n
+.param noise_step=40p
+
+* supply ramps from 0, the operating point sees the full supply for .noise
+Vsup sup 0 dc {vdd} pwl(0 0 1u {vdd})
+Rsup sup vdd 0.5
+Iref vdd iref 20u
+Rref vdd iref 1meg
+Cref vdd iref 1p
+
+Xdut vdd 0 iref xp xn rfout flosonic
+Xsaw xp xn saw_bvd
+Xmatch rfout vdd ant lmatch
+Rant ant 0 50
+Inoise xp xn dc 0 ac 1 trrandom(2 {noise_step} 0 {sigma} 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+
+* white noise held for noise_step has a one-sided density of 2 sigma^2 noise_step
+* density below the band, where the circuit and not the resonator sets it
+noise v(xp,xn) inoise lin 3 385e6 395e6
+let density = mean(noise1.inoise_spectrum)
+let sigma_a = density/sqrt(2*40e-12)
+let density_pa = 1e12*density
+let sigma_na = 1e9*sigma_a
+echo "noise_density_pa = $&density_pa"
+echo "noise_sigma_na = $&sigma_na"
+alterparam sigma = $&sigma_a
+reset
+
+save v(xp) v(xn)
+tran 40p 10u 0 40p
+let vd = v(xp)-v(xn)
+wrdata ramp.txt vd
+.endc
+.end

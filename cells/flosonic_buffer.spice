@@ -1,0 +1,14 @@
+.subckt flosonic_buffer vdd vss xp xn nbias vcas rfout
+
+* tail, 600 uA at the bias density
+XMt tail nbias vss vss sg13_lv_nmos w=144u l=1u ng=24
+
+* source-coupled pair, switched by the core swing, wide for a low gate-source voltage
+XM1 d1 xp tail vss sg13_lv_nmos w=40u l=0.13u ng=8
+XM2 d2 xn tail vss sg13_lv_nmos w=40u l=0.13u ng=8
+
+* cascodes keep rfout off the core
+XMc1 rfout vcas d1 vss sg13_lv_nmos w=40u l=0.13u ng=8
+XMc2 vdd vcas d2 vss sg13_lv_nmos w=40u l=0.13u ng=8
+
+.ends

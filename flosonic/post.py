@@ -1,0 +1,58 @@
+import argparse
+import math
+import os
+import sys
+
+from flosonic import cmfb, loop, waveform
+from flosonic.data import MeasurementError, temperature
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m flosonic.post", description="Figures of a Flosonic bench run.")
+    benches = top.add_subparsers(dest="bench", required=True)
+    run_dir = os.environ.get("SIGNOFF_DIR") or "."
+    for name in ("loop", "cmfb", "ramp", "steady", "ripple"):
+        bench = benches.add_parser(name)
+        bench.add_argument("--dir", default=run_dir, help="run folder (default: $SIGNOFF_DIR, else here)")
+        if name == "steady":
+            bench.add_argument("--from", dest="start", type=float, help="window start, s (default: last 40%% of the record)")
+            bench.add_argument("--to", dest="stop", type=float, help="window end, s")
+        if name == "ramp":
+            bench.add_argument("--ramp-end", type=float, default=1e-6, help="end of the supply ramp, s")
+            bench.add_argument("--ref-delay", type=float, default=0.5e-6, help="reference window after the ramp, s")
+        if name == "ripple":
+            bench.add_argument("--from", dest="start", type=float, default=5e-6, help="window start, s")
+            bench.add_argument("--ripple-hz", type=float, default=10e6, help="supply ripple frequency, Hz")
+    return top
+
+
+def measure(arguments):
+    if arguments.bench == "loop":
+        return loop.measure(arguments.dir, temperature())
+    if arguments.bench == "cmfb":
+        return cmfb.measure(arguments.dir)
+    if arguments.bench == "steady":
+        return waveform.measure_steady(arguments.dir, temperature(), arguments.start, arguments.stop)
+    if arguments.bench == "ramp":
+        return waveform.measure_ramp(arguments.dir, temperature(), arguments.ramp_end, arguments.ref_delay)
+    return waveform.measure_ripple(arguments.dir, arguments.start, arguments.ripple_hz)
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        figures = measure(arguments)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is {value}")
+    except (MeasurementError, OSError) as error:
+        print(f"flosonic.post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.10g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
