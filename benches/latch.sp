@@ -4,7 +4,7 @@ second dc state of the core, from a supply ramp with a gate offset and after a f
 * offset held for the whole run, or a kick released at 2 us
 .param kick=0 hold=0
 
-Vsup sup 0 dc {vdd} pwl(0 0 1u {vdd})
+Vsup sup 0 pwl(0 0 1u {vdd})
 Rsup sup vdd 0.5
 Iref vdd iref 20u
 Rref vdd iref 1meg

@@ -14,13 +14,13 @@ XChp sa sb cap_cmim w=34.5u l=34.5u
 * loads, six fixed fingers and two on the cmfb
 * the fixed part alone carries 75% of the source current, so the cmfb can never
 * starve one side of the pair into the latched state
-XMp1 xp pfix vdd vdd sg13_lv_pmos w=36u l=0.3u ng=6
-XMp2 xn pfix vdd vdd sg13_lv_pmos w=36u l=0.3u ng=6
-XMp1c xp pgate vdd vdd sg13_lv_pmos w=12u l=0.3u ng=2
-XMp2c xn pgate vdd vdd sg13_lv_pmos w=12u l=0.3u ng=2
+XMp1 xp pfix vdd vdd sg13_lv_pmos w=54u l=0.3u ng=6
+XMp2 xn pfix vdd vdd sg13_lv_pmos w=54u l=0.3u ng=6
+XMp1c xp pgate vdd vdd sg13_lv_pmos w=27u l=0.3u ng=3
+XMp2c xn pgate vdd vdd sg13_lv_pmos w=27u l=0.3u ng=3
 
 * fixed load bias, one finger at 37.5 uA
-XMpf pfix pfix vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1
+XMpf pfix pfix vdd vdd sg13_lv_pmos w=9u l=0.3u ng=1
 XMsf pfix nbias vss vss sg13_lv_nmos w=18u l=2u ng=3
 
 * common-mode sense, 3 kohm

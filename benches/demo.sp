@@ -1,0 +1,34 @@
+the macro from a 1 us supply ramp, the resonator holding half its steady amplitude
+.include ../cells/flosonic.spice
+.include ../cells/flosonic_open.spice
+.include parts/saw_bvd.spice
+.include parts/lmatch.spice
+
+* motional capacitor voltage at half the steady amplitude
+.param preset=6.5
+
+* supply and reference
+Vsup sup 0 pwl(0 0 1u {vdd})
+Rsup sup vdd 0.5
+Iref vdd iref 20u
+Rref vdd iref 1meg
+Cref vdd iref 1p
+
+Xdut vdd 0 iref xp xn rfout flosonic
+Xsaw xp xn saw_bvd preset={preset}
+Xmatch rfout vdd ant lmatch
+Rant ant 0 50
+
+.save v(xp) v(xn) v(ant) i(vsup)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran 10p 2.5u 0 10p
+let vd = v(xp)-v(xn)
+let vload = v(ant)
+let idd = -i(vsup)
+wrdata steady.txt vd vload idd
+.endc
+.end

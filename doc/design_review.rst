@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had only the
+specification and the plan. Each finding below names the case that fails, how
+much it costs, the fix taken into the design and the test or run that covers it.
+R1 to R8 come from that review. R9 and R10 came from a second reading of the
+plan, with nothing simulated, and were checked against the first cut. R11 to R13
+record architecture changes made while the first cut was simulated. They were
+not given to independent reviewers, so they stand here with the simulation that
+shows each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - 20 mV of 10 MHz supply ripple reaches the drains as common mode. A single
+       common-source buffer on one drain would mix it into -30 to -42 dBc
+       sidebands.
+     - blocks the supply spur row
+     - The buffer is a source-coupled pair with its own tail and cascodes.
+     - ripple bench (``supply_spur``), which also prints ``cm_ripple_mv``
+   * - R2
+     - The common-mode loop ignored the pole of the drains' common-mode node,
+       so a practical capacitor left 11 to 33 degrees of phase margin or a
+       compensation too slow for start-up.
+     - blocks CMFB stability or start-up
+     - The loop gain is lowered by driving only a quarter of each load from the
+       OTA (R11), and the OTA is Miller-compensated onto the drains' common
+       mode, which puts unity gain far above the slewing problem.
+     - cmfb bench (``cmfb_stability``), ramp bench (``startup``)
+   * - R3
+     - The trapezoidal rule lowers the resonance by (w h)^2/12, 0.15 of the band
+       at a 50 ps step. Gear damps the resonator more than the loop grows it.
+     - false verdicts on function and start-up
+     - Trapezoidal integration only. The steady bench steps at 10 ps, and each
+       transient bench has a recorded run at half its step.
+     - half-step runs in the design notes, and ``steady.band`` against
+       ``loop.zp_band`` at tt
+   * - R4
+     - Without an ``rfout`` port on ``flosonic_open`` the buffer is unbiased in
+       the loop benches and LVS cannot match.
+     - blocks output power and supply spur
+     - ``rfout`` is a port of ``flosonic_open``, and every bench loads it with
+       the L-match and the antenna.
+     - every bench, and ``loop.idd_ma``
+   * - R5
+     - Rounded resonator values, ngspice's 27 C default reference and a missing
+       tc2 each move the frequency by 35 to 150 ppm.
+     - blocks model agreement
+     - One resonator definition in ``flosonic.resonator`` generates the bench
+       part at full precision, with tc1 and tc2 referred to 25 C.
+     - ``tests/test_resonator.py``
+   * - R6
+     - Chp's reactance was left out of the zero-phase gain budget, and its
+       phase lead raises the zero-phase frequency toward the top of the band.
+     - costs 0.5 to 1.3 dB, can push the zero phase out of the band
+     - The pair runs at 300 uA with gm near 5 mS, and a MIM capacitor across
+       the drains keeps CL near 0.3 pF.
+     - loop bench (``zero_phase_gain``, ``zero_phase_in_band``) at every corner
+   * - R7
+     - A ramp seeded from noise carries more low-frequency noise than carrier,
+       so a raw envelope misreads growth.
+     - false verdicts on start-up
+     - The growth is measured on the differential voltage band-passed to 10 MHz
+       either side of the band, from 0.5 us after the ramp.
+     - ``tests/test_waveform.py`` (growing carrier under noise, drift alone, a
+       20 MHz oscillation alone)
+   * - R8
+     - rhigh sense resistors at ss_cold turn a three-sigma source-to-load
+       mismatch into 130 to 195 mV of drain offset.
+     - costs the headroom margin
+     - rppd sense resistors of 3 kohm, and the mismatch rows are judged at
+       three sigma about the mean.
+     - mismatch rows at tt and ss_cold, ``loop.drain_offset_mv``
+   * - R9
+     - At turn-on the sources sit in triode and the pair regenerates into a
+       second dc state (one side off), which the common-mode loop accepts
+       because the common mode is still right. The macro then never oscillates.
+     - blocks every function row
+     - 75% of each load is fixed from a replica of the split source, so the
+       loads can never fall to the half current that the latched state needs,
+       and the sense resistors are 3 kohm. Verified with no latch at the four
+       corners and at ff with 1.08 V and 120 C.
+     - latch bench (``latch_free``): a ramp with a 20 mV gate offset of either
+       sign, and a released 0.5 V kick of either sign
+   * - R10
+     - The reference's 1 Mohm and 1 pF return to the rippled supply. Through
+       1 pF the ripple modulates the reference by 6%, and the mirror passes it
+       to the buffer tail, giving sidebands near -31 dBc.
+     - blocks the supply spur row
+     - Every bench returns the reference to the macro's own supply. The mirror
+       diode reaches nbias through an rhigh resistor, which with the gates on
+       nbias filters near 0.4 MHz.
+     - ripple bench (``supply_spur``)
+   * - R11
+     - A five-transistor OTA driving a diode-loaded pgate, as first built, gave
+       a common-mode loop gain of 2.8 dB. The drains then sat 88 mV above the
+       reference and moved 95 mV across the supply range.
+     - costs headroom and the dc loop gain margin
+     - Six of the eight fingers of each load are fixed, and the OTA drives the
+       other two with its full range.
+     - cmfb bench (``dc_gain_db``), ``loop.vcm_v``
+   * - R12
+     - The split sources at l = 1 um have only 10 kohm of output resistance at
+       their 0.25 V drain voltage, and the low-frequency loop gain reached
+       -7.6 dB at ss_hot.
+     - blocks the low-frequency loop gain row
+     - The split sources are 144 um wide at l = 2 um, and the sense resistors
+       are 3 kohm.
+     - loop bench (``lf_loop_gain``) at every corner
+   * - R13
+     - The compensation capacitor of the plan returns to vdd at pgate. With the
+       OTA's full range on only a quarter of the loads, a capacitor there sets
+       no useful dominant pole.
+     - blocks CMFB stability
+     - The compensation capacitor runs from pgate to vcm, and the sense
+       resistors act as its nulling resistor.
+     - cmfb bench (``cmfb_stability``)
