@@ -1,6 +1,6 @@
 .subckt flosonic_cmfb vdd vss vcm vcmref nbias pgate
 
-* ota, 10 uA tail
+* ota, 30 uA tail, for common-mode rejection of supply ripple at 10 MHz
 XMt tail nbias vss vss sg13_lv_nmos w=14.4u l=2u ng=3
 XMa mirror vcm tail vss sg13_lv_nmos w=6u l=1u ng=1
 XMb pgate vcmref tail vss sg13_lv_nmos w=6u l=1u ng=1

@@ -4,14 +4,14 @@
 XM1 xp ga sa vss sg13_lv_nmos w=72u l=0.13u ng=12
 XM2 xn gb sb vss sg13_lv_nmos w=72u l=0.13u ng=12
 
-* split sources, wide and l=2u so the pair's dc gain stays under -10 dB against the 8 kohm sense
+* split sources, wide and l=2u so the pair's dc gain stays under -10 dB against the 6 kohm sense
 XMs1 sa nbias vss vss sg13_lv_nmos w=144u l=2u ng=24
 XMs2 sb nbias vss vss sg13_lv_nmos w=144u l=2u ng=24
 
 * high-pass coupling, 1.8 pF keeps the low-frequency loop gain near -13 dB
 XChp sa sb cap_cmim w=34.5u l=34.5u
 
-* loads, six fixed fingers and two on the cmfb
+* loads, six fixed fingers and three on the cmfb
 * the fixed part alone carries 75% of the source current, so the cmfb can never
 * starve one side of the pair into the latched state
 XMp1 xp pfix vdd vdd sg13_lv_pmos w=54u l=0.3u ng=6
