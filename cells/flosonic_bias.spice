@@ -19,13 +19,13 @@ XCp pbias vdd cap_cmim w=18.3u l=18.3u
 * common-mode reference: pair replica at the pair's density over the source headroom
 XMpr vcmref pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMrep vcmref vcmref nrep vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-XRoff nrep vss vss rppd w=0.5u l=48u
+XRoff nrep vss vss rppd w=0.5u l=42u
 XCr vcmref vss cap_cmim w=25.8u l=25.8u
 
 * cascode bias for the buffer
 XMpc vcas pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMcr vcas vcas ncas vss sg13_lv_nmos w=0.7u l=0.13u ng=1
-XRcas ncas vss vss rppd w=0.5u l=60u
-XCc vcas vss cap_cmim w=25.8u l=25.8u
+XRcas ncas vss vss rppd w=0.5u l=40u
+XCc vcas vss cap_cmim w=51.6u l=51.6u
 
 .ends

@@ -1,7 +1,7 @@
 .subckt flosonic_buffer vdd vss xp xn nbias vcas rfout
 
-* tail, 600 uA at the bias density
-XMt tail nbias vss vss sg13_lv_nmos w=144u l=1u ng=24
+* tail, 500 uA, l=2u because its output resistance turns common-mode ripple into am
+XMt tail nbias vss vss sg13_lv_nmos w=180u l=2u ng=15
 
 * source-coupled pair, switched by the core swing, wide for a low gate-source voltage
 XM1 d1 xp tail vss sg13_lv_nmos w=40u l=0.13u ng=8
