@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup check test signoff demo corners clean
+.PHONY: all setup check test signoff demo corners halfstep clean
 
 all: benches/parts/saw_bvd.spice
 
@@ -10,7 +10,7 @@ benches/parts/saw_bvd.spice: flosonic/saw_spice.py flosonic/resonator.py
 
 # python packages that the measurements and tests import
 setup:
-	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check \
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore \
 	  "numpy>=2.0" "scipy>=1.11" "pytest>=8"
 
 check: setup all test signoff
@@ -24,7 +24,7 @@ signoff: all
 	@cat signoff/pending
 	signoff run signoff/flosonic.toml -j $(JOBS)
 
-# the macro from a supply ramp at the typical corner, about 5 minutes on one core
+# the macro from a supply ramp at the typical corner, about 8 minutes on one core
 demo: setup all
 	signoff sim signoff/flosonic.toml demo --corner tt
 
@@ -34,3 +34,20 @@ corners: all
 
 clean:
 	rm -rf build
+
+# steady, ramp and ripple again at half their time step, at tt, to record in the design notes
+HALF = build/halfstep
+halfstep: all
+	mkdir -p $(HALF)
+	for bench in steady ramp ripple; do \
+	  sed -e 's#\.\./cells/#../../cells/#' -e 's#parts/#../../benches/parts/#' \
+	      -e 's#^tran 7p \(.*\) 7p$$#tran 3.5p \1 3.5p#' -e 's#^tran 40p \(.*\) 40p$$#tran 20p \1 20p#' \
+	      benches/$$bench.sp > $(HALF)/$$bench.sp; \
+	done
+	sed -n '1,/^\[spice\]/p' signoff/flosonic.toml > $(HALF)/halfstep.toml
+	sed -n '/^options/p' signoff/flosonic.toml >> $(HALF)/halfstep.toml
+	for bench in steady ramp ripple; do \
+	  printf '[[bench]]\nname = "%s"\ndeck = "$(HALF)/%s.sp"\npost = "python3 -m flosonic.post %s"\n' \
+	    $$bench $$bench $$bench >> $(HALF)/halfstep.toml; \
+	done
+	signoff sim $(HALF)/halfstep.toml steady ramp ripple --corner tt

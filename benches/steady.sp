@@ -25,7 +25,7 @@ Rant ant 0 50
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 10p 1.2u 0 10p
+tran 7p 1.2u 0 7p
 let vd = v(xp)-v(xn)
 let vload = v(ant)
 let idd = -i(vsup)

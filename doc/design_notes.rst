@@ -44,3 +44,60 @@ of drain voltage, in triode, so it carried 240 uA and the steady bench read
 -21.4 dBm. The input devices and cascodes are now 40 um wide and the tail is
 144 um at l = 1 um, which carries about 480 uA at the balanced point and more
 while switching. The steady bench now reads -16.4 dBm.
+
+Supply spur at the slow corners
+-------------------------------
+
+The first full sign-off run read -45.6 dBc at ss_cold and -49.1 dBc at ss_hot
+against the -50 dBc limit, with 13 to 15 mV of common-mode ripple on the drains
+for 20 mV on the supply. A transient at ss_cold that saved the inner nodes
+showed four paths. The reference's 1 pF to the rippled supply left 0.6 mV of
+ripple on nbias, because the gates on nbias alone set the filter corner near
+2 MHz. The PMOS current source of the cascode bias ran in triode at 1.08 V, so
+vcas carried 8 mV of ripple. The loads at l = 0.3 um passed the ripple into the
+drains' common mode through their output resistance, and the common-mode loop
+had only 12 dB of gain left at 10 MHz. The buffer tail at l = 1 um then turned
+the common-mode ripple on its source node into amplitude modulation.
+
+The fixes were a 3 pF MIM capacitor and a 160 kohm rhigh resistor between the
+reference diode and nbias (93 kHz corner, -41 dB at 10 MHz), a capacitor that
+holds the PMOS reference's gate-source voltage, filter capacitors on vcmref and
+vcas, a vcas lowered by about 0.1 V, loads at l = 0.5 um, the OTA at 30 uA with
+a 0.5 pF Miller capacitor, and a buffer tail at l = 2 um. The spur now reads
+-60.3 dBc at tt and -49.7 dBc at ss_hot, which is still 0.3 dB short. The
+remaining path at ss_hot is the fixed loads' gate, which follows the supply to
+only 95% because the sink under the fixed-load diode modulates it, so the loads
+still inject about 3 uA of ripple into each drain. A capacitor from that gate
+to vdd did not help, because the sink acts at 10 MHz through its output
+resistance and not through a capacitance. Doubling the OTA current raised the
+loop gain at 10 MHz by 6 dB but left 40 degrees of phase margin at ff_cold.
+
+A 2 pF capacitor from pgate to vdd was also tried, as the plan placed the
+compensation capacitor. It made pgate the dominant pole and lowered the loop
+gain at 10 MHz, so the spur did not improve and the capacitor was removed.
+
+Transient that started at full supply
+-------------------------------------
+
+The ramp bench first gave its supply source both a dc value and a PWL ramp
+from zero. ngspice takes the dc value for the transient operating point when one
+is given, so the run started fully biased and the supply then fell to zero in
+the first step. The dc value is now kept only for the .noise run and set to zero
+before the transient. The latch and demo benches, which had the same fault,
+have no dc value.
+
+Ramp run time
+-------------
+
+The first ramp run took 17 minutes at tt. The seeded noise source changed its
+value every 40 ps, and each change is a breakpoint after which ngspice restarts
+with a small step, so the run averaged 9 ps steps. The noise value is now held
+for 400 ps, and its amplitude is corrected for the sinc^2 roll-off of a held
+value at 407 MHz (0.92). The ramp now runs in about 4 minutes.
+
+Solver stall at the resonator preset
+------------------------------------
+
+At ff_cold the steady bench stopped with 'timestep too small' at the 1 ps step
+of the preset source in series with Cm. The step now takes 20 ps, which adds
+about 3% of the motional current amplitude before the run proper begins.

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the
 specification and the plan. Each finding below names the case that fails, how
 much it costs, the fix taken into the design and the test or run that covers it.
 R1 to R8 come from that review. R9 and R10 came from a second reading of the
-plan, with nothing simulated, and were checked against the first cut. R11 to R13
+plan, with nothing simulated, and were checked against the first cut. R11 to R14
 record architecture changes made while the first cut was simulated. They were
 not given to independent reviewers, so they stand here with the simulation that
 shows each case.
@@ -76,7 +76,7 @@ shows each case.
      - rhigh sense resistors at ss_cold turn a three-sigma source-to-load
        mismatch into 130 to 195 mV of drain offset.
      - costs the headroom margin
-     - rppd sense resistors of 3 kohm, and the mismatch rows are judged at
+     - rppd sense resistors of 2.5 kohm, and the mismatch rows are judged at
        three sigma about the mean.
      - mismatch rows at tt and ss_cold, ``loop.drain_offset_mv``
    * - R9
@@ -86,8 +86,8 @@ shows each case.
      - blocks every function row
      - 75% of each load is fixed from a replica of the split source, so the
        loads can never fall to the half current that the latched state needs,
-       and the sense resistors are 3 kohm. Verified with no latch at the four
-       corners and at ff with 1.08 V and 120 C.
+       and the sense resistors are 2.5 kohm. The latch bench finds no second
+       state at the four corners.
      - latch bench (``latch_free``): a ramp with a 20 mV gate offset of either
        sign, and a released 0.5 V kick of either sign
    * - R10
@@ -96,16 +96,18 @@ shows each case.
        to the buffer tail, giving sidebands near -31 dBc.
      - blocks the supply spur row
      - Every bench returns the reference to the macro's own supply. The mirror
-       diode reaches nbias through an rhigh resistor, which with the gates on
-       nbias filters near 0.4 MHz.
+       diode reaches nbias through a 160 kohm rhigh resistor and a 3 pF MIM
+       capacitor, a 93 kHz corner with -41 dB at 10 MHz. Its 1.7 us time
+       constant lies inside the ramp bench, which measures growth from 1.5 us.
      - ripple bench (``supply_spur``)
    * - R11
      - A five-transistor OTA driving a diode-loaded pgate, as first built, gave
        a common-mode loop gain of 2.8 dB. The drains then sat 88 mV above the
        reference and moved 95 mV across the supply range.
      - costs headroom and the dc loop gain margin
-     - Six of the eight fingers of each load are fixed, and the OTA drives the
-       other two with its full range.
+     - Six of the nine fingers of each load are biased from a fixed replica
+       (75% of the source current), and the OTA drives the other three over
+       its full range.
      - cmfb bench (``dc_gain_db``), ``loop.vcm_v``
    * - R12
      - The split sources at l = 1 um have only 10 kohm of output resistance at
@@ -113,7 +115,7 @@ shows each case.
        -7.6 dB at ss_hot.
      - blocks the low-frequency loop gain row
      - The split sources are 144 um wide at l = 2 um, and the sense resistors
-       are 3 kohm.
+       are 2.5 kohm.
      - loop bench (``lf_loop_gain``) at every corner
    * - R13
      - The compensation capacitor of the plan returns to vdd at pgate. With the
@@ -123,3 +125,12 @@ shows each case.
      - The compensation capacitor runs from pgate to vcm, and the sense
        resistors act as its nulling resistor.
      - cmfb bench (``cmfb_stability``)
+   * - R14
+     - The loads' output resistance and the fixed loads' gate pass supply
+       ripple into the drains' common mode (13 to 15 mV for 20 mV at the slow
+       corners), and the buffer tail turns it into amplitude modulation.
+     - blocks the supply spur row at ss_hot
+     - Loads at l = 0.5 um, the OTA at 30 uA with a 0.5 pF Miller capacitor,
+       filter capacitors on every bias node, and a buffer tail at l = 2 um.
+       ss_hot still reads 0.3 dB short, and the row is pending.
+     - ripple bench (``supply_spur``, ``cm_ripple_mv``)
