@@ -16,9 +16,12 @@ pgate a low-impedance node, so the OTA gain is the ratio of two
 transconductances and never more than about one.
 
 The loads were split instead. Six fingers of each load are biased from a fixed
-replica of the split source, and the OTA drives the remaining two fingers over
-its full range. The dc loop gain is now 34.5 dB and the drains follow vcmref
-within 3 mV at every corner but ss_cold, where they sit 18 mV low.
+replica of the split source and carry 75% of its current, and the OTA drives
+the remaining three fingers over its full range. The cmfb bench now reads 39.6
+dB of dc loop gain at tt and 31 dB at ss_hot. The drains sit 6 mV above vcmref
+at tt and ff_cold, 16 mV above at ss_cold and 26 mV above at ss_hot. The loop
+gain accounts for under 1 mV of that, so the rest is an offset of the OTA
+itself, whose output and mirror nodes sit at different drain voltages.
 
 Low-frequency loop gain at dc
 -----------------------------
@@ -31,9 +34,9 @@ The pair's differential gain at dc is the sense and load resistance over that
 output resistance.
 
 The split sources are now 144 um wide at l = 2 um, which lowers their
-saturation voltage, and the sense resistors are 3 kohm. The dc loop gain is
--12.1 dB at tt and -11.3 dB at ff_cold. The 1 dB lost at the zero-phase
-frequency was bought back by running the pair at 300 uA.
+saturation voltage, and the sense resistors are 2.5 kohm. The dc loop gain is
+-12.4 dB at tt and -11.9 dB at ff_cold. The zero-phase gain lost to the lower
+sense resistance was bought back by running the pair at 300 uA.
 
 Output power of -21.4 dBm
 -------------------------
@@ -42,8 +45,8 @@ The first buffer had 20 um input devices, which need about 0.6 V of gate
 voltage at 300 uA. With the drains at 0.77 V that left the 72 um tail at 0.16 V
 of drain voltage, in triode, so it carried 240 uA and the steady bench read
 -21.4 dBm. The input devices and cascodes are now 40 um wide and the tail is
-144 um at l = 1 um, which carries about 480 uA at the balanced point and more
-while switching. The steady bench now reads -16.4 dBm.
+180 um at l = 2 um for 500 uA. The steady bench now reads -17.0 dBm at tt and
+-17.8 dBm at ss_hot.
 
 Supply spur at the slow corners
 -------------------------------
@@ -64,7 +67,7 @@ reference diode and nbias (93 kHz corner, -41 dB at 10 MHz), a capacitor that
 holds the PMOS reference's gate-source voltage, filter capacitors on vcmref and
 vcas, a vcas lowered by about 0.1 V, loads at l = 0.5 um, the OTA at 30 uA with
 a 0.5 pF Miller capacitor, and a buffer tail at l = 2 um. The spur now reads
--60.3 dBc at tt and -49.7 dBc at ss_hot, which is still 0.3 dB short. The
+-58.2 dBc at tt and -49.7 dBc at ss_hot, which is still 0.3 dB short. The
 remaining path at ss_hot is the fixed loads' gate, which follows the supply to
 only 95% because the sink under the fixed-load diode modulates it, so the loads
 still inject about 3 uA of ripple into each drain. A capacitor from that gate

@@ -1,11 +1,11 @@
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from batch import ngspice
 
 PART = Path(__file__).resolve().parent.parent / "benches" / "parts" / "lmatch.spice"
 FREQUENCY = 407.6e6
@@ -38,20 +38,6 @@ wrdata match.txt zre zim are aim
 """
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-def ngspice(deck, folder):
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    path = Path(folder) / "deck.sp"
-    path.write_text(deck)
-    run = subprocess.run(
-        ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True
-    )
-    log = run.stdout + run.stderr
-    if run.returncode != 0 or "error" in log.lower():
-        raise RuntimeError(f"ngspice failed on {path}:\n{log}")
-    return log
 
 
 def part_values():

@@ -1,12 +1,12 @@
 import math
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from flosonic import saw_spice
+
+from batch import ngspice
 
 PART = saw_spice.PART
 
@@ -26,20 +26,6 @@ LOSS_SHIFT_PPM = 8e-12 / (2 * 150.530e-15 * 2950.0**2) * 1e6
 # preset ringing into 50 ohm, from the roots of the loop
 RING_MHZ = 405.755
 RING_TAU_NS = 80.88
-
-
-def ngspice(deck, folder):
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    path = Path(folder) / "deck.sp"
-    path.write_text(deck)
-    run = subprocess.run(
-        ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True
-    )
-    log = run.stdout + run.stderr
-    if run.returncode != 0 or "error" in log.lower():
-        raise RuntimeError(f"ngspice failed on {path}:\n{log}")
-    return log
 
 
 def table(path):

@@ -35,9 +35,72 @@ Sensor Powered by Vibration Energy Harvesting", Section IV.A.
 | flosonic_open | The four blocks with the probe points ga, gb and pgate_ota left open | vdd vss iref xp xn ga gb pgate_ota pgate rfout |
 | flosonic | The delivered macro, flosonic_open with ga on xn, gb on xp and pgate_ota on pgate | vdd vss iref xp xn rfout |
 
+## Design
+
+The pair runs at 300 uA a side with about 5 mS of transconductance. Chp of
+1.8 pF holds the loop gain from about 3 MHz to 40 MHz at the ratio of Chp to
+C0 + CL, about -13 dB, and a MIM capacitor across the drains
+sets CL near 0.3 pF so that the zero-phase frequency stays inside the band at
+every corner. The split sources are wide and long (144 um at 2 um) because
+their output resistance sets the loop gain at dc.
+
+Six of the nine fingers of each PMOS load are biased from a fixed replica and
+carry 75% of the source current. The OTA drives the other three. The loads can
+therefore never fall to the half current that a latched pair needs, which
+removes the core's second dc state, and the common-mode loop keeps enough gain
+to hold the drains without a large compensation capacitor. The OTA is
+Miller-compensated from pgate onto vcm, with the 2.5 kohm rppd sense resistors
+as the nulling resistor.
+
+The buffer is a source-coupled pair with its own tail and cascodes, so the
+drains' common-mode ripple does not reach the output as a single-ended device
+would pass it. nbias reaches every current source through a 93 kHz rhigh and
+MIM filter, because the reference returns to the rippled supply.
+
+The review of the plan, with the test that covers each finding, is in
+doc/design_review.rst. Each design failure met so far, with its cause and fix,
+is in doc/design_notes.rst.
+
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/flosonic.toml` on
+2026-12-22, on the schematic with estimated wire loads. No cell is drawn yet, so
+no figure is from an extracted layout. The worst case is over the four corners
+(tt, ss_hot, ss_cold, ff_cold) or over 20 fixed-seed mismatch samples at three
+sigma.
+
+| Row | Limit | tt | Worst | Where | Status |
+|---|---|---|---|---|---|
+| Steady oscillation inside the band | 0 to 1 | 0.967 | 0.962 to 0.970 | all corners | met |
+| Loop gain from dc to 40 MHz | at most -10 dB | -12.4 dB | -11.9 dB | ff_cold | met |
+| Loop gain at the zero-phase frequency | at least 6 dB | 7.8 dB | 7.6 dB | ss_hot | met |
+| Zero-phase frequency in the band | 0 to 1 | 0.972 | 0.977 | ff_cold | met |
+| Pushing, 1.08 to 1.32 V | at most 40 ppm | 1.2 ppm | 3.3 ppm | ss_cold | met, and the 15 ppm stretch row too |
+| Envelope growth within 10 us of a supply ramp | at least 10x | 7300x | 5300x | ss_hot | met |
+| Spur at carrier +-10 MHz, 20 mV ripple at 10 MHz | at most -50 dBc | -58.2 dBc | -49.7 dBc | ss_hot | missed, pending |
+| Output power into 50 ohm | at least -20 dBm | -17.0 dBm | -17.8 dBm | ss_hot | met |
+| Supply current, tt only | at most 1.4 mA | 1.26 mA | | tt | met |
+| CMFB phase margin | at least 45 deg | 84 deg | 70 deg | ff_cold | met |
+| Loop gain dc to 40 MHz, mismatch | at most -10 dB | | -11.2 dB | ss_cold | met |
+| Zero-phase gain, mismatch | at least 6 dB | | 7.8 dB | tt | met |
+| Pushing, mismatch | at most 40 ppm | | 6.8 ppm | ss_cold | met |
+| Model against the zero-phase frequency | at most 10 ppm | | | | not built, pending |
+| Drain offset after a latch attempt (own row) | at most 50 mV | 6.5 mV | 7.0 mV | ff_cold | met |
+
+The last row is the project's own. The latch bench ramps the supply with a
+20 mV gate offset of either sign and releases a 0.5 V kick of either sign, and
+a pair that found a second dc state would hold hundreds of millivolts there.
+
+The run took 6 minutes 21 seconds on eight cores. Each transient run takes one
+core: about 3 minutes for steady, 4 minutes for ramp and 3.3 minutes for
+ripple.
+
+Everything not met or not built is listed in `signoff/pending`, which includes
+the model, the layout of every cell, the planted faults, the datasheet and the
+capless regulator. Three tests of the resonator part are kept as known misses
+(`xfail`). They compare the resonator's zero-phase crossings with the lossless
+resonances of the architecture's table, from which the crossings sit 3.05 ppm
+inside, and a second test that allows for that shift passes.
 
 ## Getting started
 
