@@ -4,10 +4,10 @@
 * reference diode
 XMref iref iref vss vss sg13_lv_nmos w=9.6u l=2u ng=2
 
-* ripple filter, about 0.25 MHz with the gates on nbias
+* ripple filter, about 0.15 MHz with the gates on nbias
 * the reference's 1 pF to the rippled supply would otherwise modulate every source
-XRf iref nbias vss rhigh w=0.5u l=54u
-XCf nbias vss cap_cmim w=44.7u l=44.7u
+XRf iref nbias vss rhigh w=0.5u l=27u
+XCf nbias vss cap_cmim w=63.2u l=63.2u
 
 * pmos reference, 10 uA
 XMnp pbias nbias vss vss sg13_lv_nmos w=4.8u l=2u ng=1

@@ -1,7 +1,11 @@
 .subckt flosonic_buffer vdd vss xp xn nbias vcas rfout
 
 * tail, 500 uA, l=2u because its output resistance turns common-mode ripple into am
-XMt tail nbias vss vss sg13_lv_nmos w=180u l=2u ng=15
+XMt tail tailgate vss vss sg13_lv_nmos w=180u l=2u ng=15
+
+* second ripple filter, since the tail current sets the output amplitude directly
+XRt nbias tailgate vss rhigh w=0.5u l=34u
+XCt tailgate vss cap_cmim w=36.5u l=36.5u
 
 * source-coupled pair, switched by the core swing, wide for a low gate-source voltage
 XM1 d1 xp tail vss sg13_lv_nmos w=40u l=0.13u ng=8
