@@ -62,18 +62,30 @@ drains' common mode through their output resistance, and the common-mode loop
 had only 12 dB of gain left at 10 MHz. The buffer tail at l = 1 um then turned
 the common-mode ripple on its source node into amplitude modulation.
 
-The fixes were a 3 pF MIM capacitor and a 160 kohm rhigh resistor between the
-reference diode and nbias (93 kHz corner, -41 dB at 10 MHz), a capacitor that
-holds the PMOS reference's gate-source voltage, filter capacitors on vcmref and
-vcas, a vcas lowered by about 0.1 V, loads at l = 0.5 um, the OTA at 30 uA with
-a 0.5 pF Miller capacitor, and a buffer tail at l = 2 um. The spur now reads
--58.2 dBc at tt and -49.7 dBc at ss_hot, which is still 0.3 dB short. The
-remaining path at ss_hot is the fixed loads' gate, which follows the supply to
-only 95% because the sink under the fixed-load diode modulates it, so the loads
-still inject about 3 uA of ripple into each drain. A capacitor from that gate
-to vdd did not help, because the sink acts at 10 MHz through its output
-resistance and not through a capacitance. Doubling the OTA current raised the
-loop gain at 10 MHz by 6 dB but left 40 degrees of phase margin at ff_cold.
+The fixes were a MIM capacitor and an rhigh resistor between the reference
+diode and nbias, a capacitor that holds the PMOS reference's gate-source
+voltage, filter capacitors on vcmref and vcas, a vcas lowered by about 0.1 V,
+loads at l = 0.5 um, the OTA at 30 uA with a 0.5 pF Miller capacitor, and a
+buffer tail at l = 2 um. With those, ss_hot read -49.7 dBc.
+
+Two runs at ss_hot then split the supply. With the buffer and the L-match on
+a clean supply and only the core, bias and OTA rippled, the load still showed
+-49.9 dBc. With only the buffer rippled it showed -64 dBc. The remaining path
+therefore enters through the core side and reaches the load through the
+buffer's inputs and bias. The buffer tail now has a second RC filter on its
+gate, and ss_hot reads -50.1 dBc, met with 0.14 dB to spare. The common-mode
+ripple on the drains is still 14 mV at ss_hot, because the fixed loads' gate
+follows the supply to only 95% and the sink under the fixed-load diode
+modulates it through its output resistance.
+
+Four changes were tried and not kept. A 2 pF capacitor from the fixed loads'
+gate to vdd changed the gate's ripple by under 1%, since the sink acts through
+its output resistance.
+A 4 um sink under the fixed-load diode carried less current than the 2 um
+sources it must track, and the common-mode loop lost its range. Doubling the
+OTA current raised the loop gain at 10 MHz by 6 dB but left 40 degrees of phase
+margin at ff_cold. A 0.35 pF Miller capacitor lowered the common-mode ripple
+from 14.2 to 12.7 mV at ss_hot, but the spur moved by under 0.1 dB.
 
 A 2 pF capacitor from pgate to vdd was also tried, as the plan placed the
 compensation capacitor. It made pgate the dominant pole and lowered the loop
@@ -104,6 +116,21 @@ Solver stall at the resonator preset
 At ff_cold the steady bench stopped with 'timestep too small' at the 1 ps step
 of the preset source in series with Cm. The step now takes 20 ps, which adds
 about 3% of the motional current amplitude before the run proper begins.
+
+Supply current after a ramp
+---------------------------
+
+After a 1 us supply ramp at tt the supply current peaks at 1.65 mA at 0.87 us
+and falls to 1.43 mA at 2 us and 1.28 mA at 4 us, against 1.25 mA in steady
+operation. nbias overshoots its final value by about 20 mV and then settles
+through the 80 kohm ripple filter. The overshoot comes from the gate-drain
+capacitance of the wide current sources, whose drains rise with the supply
+while nbias is held only by the filter. The supply-current row is a
+steady-state figure and is met, and the ramp bench includes the settling, but
+a system that budgets its rail at start-up must allow 1.7 mA for the first
+microseconds. A lower filter resistance would shorten the settling and pass
+more of the reference's ripple to nbias. The run is a transient of the bias
+and macro from a supply ramp, saved at its inner nodes, outside CI.
 
 Recorded runs
 =============

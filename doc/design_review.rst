@@ -96,9 +96,10 @@ shows each case.
        to the buffer tail, giving sidebands near -31 dBc.
      - blocks the supply spur row
      - Every bench returns the reference to the macro's own supply. The mirror
-       diode reaches nbias through a 160 kohm rhigh resistor and a 3 pF MIM
-       capacitor, a 93 kHz corner with -41 dB at 10 MHz. Its 1.7 us time
-       constant lies inside the ramp bench, which measures growth from 1.5 us.
+       diode reaches nbias through an 80 kohm rhigh resistor and a 6 pF MIM
+       capacitor, a 114 kHz corner with -36 dB at 10 MHz, and the buffer tail
+       has a second filter of its own. The 1.4 us time constant lies inside
+       the ramp bench, which measures growth from 1.5 us.
      - ripple bench (``supply_spur``)
    * - R11
      - A five-transistor OTA driving a diode-loaded pgate, as first built, gave
@@ -131,6 +132,6 @@ shows each case.
        corners), and the buffer tail turns it into amplitude modulation.
      - blocks the supply spur row at ss_hot
      - Loads at l = 0.5 um, the OTA at 30 uA with a 0.5 pF Miller capacitor,
-       filter capacitors on every bias node, and a buffer tail at l = 2 um.
-       ss_hot still reads 0.3 dB short, and the row is pending.
+       filter capacitors on every bias node, and a buffer tail at l = 2 um
+       with its own gate filter.
      - ripple bench (``supply_spur``, ``cm_ripple_mv``)

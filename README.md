@@ -54,8 +54,9 @@ as the nulling resistor.
 
 The buffer is a source-coupled pair with its own tail and cascodes, so the
 drains' common-mode ripple does not reach the output as a single-ended device
-would pass it. nbias reaches every current source through a 93 kHz rhigh and
-MIM filter, because the reference returns to the rippled supply.
+would pass it. nbias reaches every current source through a 114 kHz rhigh and
+MIM filter, because the reference returns to the rippled supply, and the
+buffer tail, whose current sets the output amplitude, has a second filter.
 
 The review of the plan, with the test that covers each finding, is in
 doc/design_review.rst. Each design failure met so far, with its cause and fix,
@@ -75,25 +76,25 @@ sigma.
 | Loop gain from dc to 40 MHz | at most -10 dB | -12.4 dB | -11.9 dB | ff_cold | met |
 | Loop gain at the zero-phase frequency | at least 6 dB | 7.8 dB | 7.6 dB | ss_hot | met |
 | Zero-phase frequency in the band | 0 to 1 | 0.972 | 0.977 | ff_cold | met |
-| Pushing, 1.08 to 1.32 V | at most 40 ppm | 1.2 ppm | 3.3 ppm | ss_cold | met, and the 15 ppm stretch row too |
-| Envelope growth within 10 us of a supply ramp | at least 10x | 7300x | 5300x | ss_hot | met |
-| Spur at carrier +-10 MHz, 20 mV ripple at 10 MHz | at most -50 dBc | -58.2 dBc | -49.7 dBc | ss_hot | missed, pending |
+| Pushing, 1.08 to 1.32 V | at most 40 ppm | 1.2 ppm | 3.4 ppm | ss_cold | met, and the 15 ppm stretch row too |
+| Envelope growth within 10 us of a supply ramp | at least 10x | 6800x | 5800x | ss_hot | met |
+| Spur at carrier +-10 MHz, 20 mV ripple at 10 MHz | at most -50 dBc | -60.6 dBc | -50.1 dBc | ss_hot | met, 0.14 dB of margin |
 | Output power into 50 ohm | at least -20 dBm | -17.0 dBm | -17.8 dBm | ss_hot | met |
-| Supply current, tt only | at most 1.4 mA | 1.26 mA | | tt | met |
+| Supply current, tt only | at most 1.4 mA | 1.25 mA | | tt | met |
 | CMFB phase margin | at least 45 deg | 84 deg | 70 deg | ff_cold | met |
 | Loop gain dc to 40 MHz, mismatch | at most -10 dB | | -11.2 dB | ss_cold | met |
 | Zero-phase gain, mismatch | at least 6 dB | | 7.8 dB | tt | met |
 | Pushing, mismatch | at most 40 ppm | | 6.8 ppm | ss_cold | met |
 | Model against the zero-phase frequency | at most 10 ppm | | | | not built, pending |
-| Drain offset after a latch attempt (own row) | at most 50 mV | 6.5 mV | 7.0 mV | ff_cold | met |
+| Drain offset after a latch attempt (own row) | at most 50 mV | 6.4 mV | 6.9 mV | ff_cold | met |
 
 The last row is the project's own. The latch bench ramps the supply with a
 20 mV gate offset of either sign and releases a 0.5 V kick of either sign, and
 a pair that found a second dc state would hold hundreds of millivolts there.
 
-The run took 6 minutes 21 seconds on eight cores. Each transient run takes one
-core: about 3 minutes for steady, 4 minutes for ramp and 3.3 minutes for
-ripple.
+The run took 6 minutes 6 seconds on eight cores. Each transient run takes one
+core. At tt the steady run took 2.6 minutes, the ramp 4.4 minutes and the
+ripple 3.2 minutes, and no run at any corner took longer than the ramp at tt.
 
 Everything not met or not built is listed in `signoff/pending`, which includes
 the model, the layout of every cell, the planted faults, the datasheet and the
