@@ -159,27 +159,30 @@ its band by 0.0044, more than a tenth of its 0.033 margin.
      - 0.0033
    * - ``steady.pout_dbm``
      - 7 ps
-     - -16.95
-     - -16.95
+     - -16.99
+     - -16.99
      - 0.30
    * - ``steady.idd_ma``
      - 7 ps
-     - 1.2557
-     - 1.2563
-     - 0.014
+     - 1.2520
+     - 1.2522
+     - 0.015
    * - ``ramp.growth``
      - 40 ps
-     - 7300
-     - 10400
+     - 6790
+     - 10200
      - a factor of 1.9
    * - ``ripple.spur_dbc``
      - 40 ps
-     - -58.17
-     - -58.43
-     - 0.82
+     - -60.65
+     - -61.23
+     - 1.07
+
+The figures at the step come from the last full sign-off run and those at half
+the step from ``make halfstep``, both on the same design.
 
 The growth margin is taken on a log scale, since growth is a ratio of
-amplitudes: 7300 against 10 is a factor of 730, and a tenth of that in decades
+amplitudes: 6790 against 10 is a factor of 680, and a tenth of that in decades
 is a factor of 1.9.
 
 ``steady.band`` at tt agrees with ``loop.zp_band`` at tt within 0.005

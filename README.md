@@ -58,6 +58,10 @@ would pass it. nbias reaches every current source through a 114 kHz rhigh and
 MIM filter, because the reference returns to the rippled supply, and the
 buffer tail, whose current sets the output amplitude, has a second filter.
 
+Every MOS takes its junction areas and perimeters from the kit's subcircuit,
+which computes them from w and ng when none are given, and the long nets carry
+the kit's cparasitic as an estimate of their wiring until the cells are drawn.
+
 The review of the plan, with the test that covers each finding, is in
 doc/design_review.rst. Each design failure met so far, with its cause and fix,
 is in doc/design_notes.rst.
@@ -114,9 +118,12 @@ make demo     # the macro at tt from a supply ramp: prints f_hz, pout_dbm and id
 make check    # unit tests, then signoff run on signoff/flosonic.toml
 ```
 
-`make demo` takes about five minutes on one core. `make check` takes about six
-minutes on eight cores. `.ci/run` installs the system packages that are missing
-and then runs `make check`.
+`make demo` takes about eight minutes on one core. It starts the resonator at
+half its steady amplitude, ramps the supply over 1 us and measures from 3.5 to
+4 us, while the bias is still settling (see the design notes on the supply
+current after a ramp). `make check` takes about seven minutes on eight cores.
+`.ci/run` installs the system packages that are missing and then runs
+`make check`.
 
 `signoff` is the project's sign-off tool and must be installed. It runs the
 benches at the four corners and the mismatch samples, and holds each figure to
