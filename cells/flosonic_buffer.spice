@@ -1,9 +1,10 @@
 .subckt flosonic_buffer vdd vss xp xn nbias vcas rfout
 
-* tail, 500 uA, l=2u because its output resistance turns common-mode ripple into am
+* tail, about 460 uA at the balanced point, l=2u because its output resistance
+* turns common-mode ripple into am
 XMt tail tailgate vss vss sg13_lv_nmos w=180u l=2u ng=15
 
-* second ripple filter, since the tail current sets the output amplitude directly
+* second ripple filter, 100 kohm and 2 pF, since the tail current sets the output amplitude
 XRt nbias tailgate vss rhigh w=0.5u l=34u
 XCt tailgate vss cap_cmim w=36.5u l=36.5u
 

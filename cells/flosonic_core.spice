@@ -4,14 +4,16 @@
 XM1 xp ga sa vss sg13_lv_nmos w=72u l=0.13u ng=12
 XM2 xn gb sb vss sg13_lv_nmos w=72u l=0.13u ng=12
 
-* split sources, wide and l=2u so the pair's dc gain stays under -10 dB against the 5 kohm sense
+* split sources, wide for a low saturation voltage and l=2u for output resistance,
+* which keeps the pair's dc gain under -10 dB against the 5 kohm sense
 XMs1 sa nbias vss vss sg13_lv_nmos w=144u l=2u ng=24
 XMs2 sb nbias vss vss sg13_lv_nmos w=144u l=2u ng=24
 
-* high-pass coupling, 1.8 pF keeps the low-frequency loop gain near -13 dB
+* high-pass coupling, 1.8 pF keeps the low-frequency loop gain near Chp/(C0+CL), -13 dB
 XChp sa sb cap_cmim w=34.5u l=34.5u
 
-* loads, six fixed fingers and three on the cmfb
+* loads, six fixed fingers and three on the cmfb, l=0.5u for output resistance
+* against supply ripple, wide for 0.25 V of headroom at ss_cold
 * the fixed part alone carries 75% of the source current, so the cmfb can never
 * starve one side of the pair into the latched state
 XMp1 xp pfix vdd vdd sg13_lv_pmos w=90u l=0.5u ng=6
@@ -19,18 +21,18 @@ XMp2 xn pfix vdd vdd sg13_lv_pmos w=90u l=0.5u ng=6
 XMp1c xp pgate vdd vdd sg13_lv_pmos w=45u l=0.5u ng=3
 XMp2c xn pgate vdd vdd sg13_lv_pmos w=45u l=0.5u ng=3
 
-* fixed load bias, one finger at 37.5 uA
+* fixed load bias, one load finger over a sink at the source density, 37.5 uA
 XMpf pfix pfix vdd vdd sg13_lv_pmos w=15u l=0.5u ng=1
 XMsf pfix nbias vss vss sg13_lv_nmos w=18u l=2u ng=3
 
-* common-mode sense, 2.5 kohm
+* common-mode sense, 2.5 kohm, low enough that a latched pair cannot hold one side off
 XRs1 xp vcm vss rppd w=1u l=9.4u
 XRs2 xn vcm vss rppd w=1u l=9.4u
 
-* brings the resonator load capacitance to about 0.3 pF
+* 0.2 pF, brings the resonator load capacitance to about 0.3 pF
 XCl xp xn cap_cmim w=11.5u l=11.5u
 
-* wire loads until drawn
+* wire loads until drawn, estimates
 XCwp xp vss cparasitic c=15f
 XCwn xn vss cparasitic c=15f
 XCwsa sa vss cparasitic c=10f
