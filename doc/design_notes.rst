@@ -78,14 +78,16 @@ ripple on the drains is still 14 mV at ss_hot, because the fixed loads' gate
 follows the supply to only 95% and the sink under the fixed-load diode
 modulates it through its output resistance.
 
-Four changes were tried and not kept. A 2 pF capacitor from the fixed loads'
-gate to vdd changed the gate's ripple by under 1%, since the sink acts through
-its output resistance.
-A 4 um sink under the fixed-load diode carried less current than the 2 um
-sources it must track, and the common-mode loop lost its range. Doubling the
-OTA current raised the loop gain at 10 MHz by 6 dB but left 40 degrees of phase
-margin at ff_cold. A 0.35 pF Miller capacitor lowered the common-mode ripple
-from 14.2 to 12.7 mV at ss_hot, but the spur moved by under 0.1 dB.
+Five changes were tried and not kept. An RC filter of its own on the gate of
+the sink under the fixed-load diode still left the fixed loads' gate following
+the supply at 95%, so nbias ripple is not what moves that gate. A 2 pF
+capacitor from the same gate to vdd changed its ripple by under 1%, since the
+sink acts through its output resistance. A sink of l = 4 um carried less
+current than the l = 2 um sources that it must track, and the common-mode loop
+lost its range. Doubling the OTA current raised the loop gain at 10 MHz by 6 dB
+but left 40 degrees of phase margin at ff_cold. A 0.35 pF Miller capacitor
+lowered the common-mode ripple from 14.2 to 12.7 mV at ss_hot, but the spur
+moved by under 0.1 dB.
 
 A 2 pF capacitor from pgate to vdd was also tried, as the plan placed the
 compensation capacitor. It made pgate the dominant pole and lowered the loop
@@ -179,7 +181,10 @@ its band by 0.0044, more than a tenth of its 0.033 margin.
      - 1.07
 
 The figures at the step come from the last full sign-off run and those at half
-the step from ``make halfstep``, both on the same design.
+the step from ``make halfstep``, both on the same design. The spur was also run
+at half the step at ss_hot, where its margin is smallest. It read -50.26 dBc
+against -50.14 dBc, a change of 0.12 dB against a margin of 0.14 dB, so at
+ss_hot the spur row is met only by about the integration error.
 
 The growth margin is taken on a log scale, since growth is a ratio of
 amplitudes: 6790 against 10 is a factor of 680, and a tenth of that in decades
