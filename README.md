@@ -123,7 +123,9 @@ half its steady amplitude, ramps the supply over 1 us and measures from 3.5 to
 4 us, while the bias is still settling (see the design notes on the supply
 current after a ramp). `make check` takes about seven minutes on eight cores.
 `.ci/run` installs the system packages that are missing and then runs
-`make check`.
+`make check`. While designing, `make corners BENCH=loop` runs one bench at the
+four corners, and `make halfstep` repeats the transient benches at tt with half
+their time step.
 
 `signoff` is the project's sign-off tool and must be installed. It runs the
 benches at the four corners and the mismatch samples, and holds each figure to
