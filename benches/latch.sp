@@ -21,15 +21,15 @@ Rant rfout vdd 600
 
 .control
 let worst = 0
-* 20 mV is beyond three sigma of the pair and source mismatch referred to the gates
+* 60 mV at the gates offsets the drains by more than three sigma of the loop bench's mismatch samples
 foreach case 1 2 3 4
   if $case = 1
-    alterparam kick = 0.02
-    alterparam hold = 0.02
+    alterparam kick = 0.06
+    alterparam hold = 0.06
   end
   if $case = 2
-    alterparam kick = -0.02
-    alterparam hold = -0.02
+    alterparam kick = -0.06
+    alterparam hold = -0.06
   end
   if $case = 3
     alterparam kick = 0.5

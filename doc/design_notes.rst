@@ -134,6 +134,15 @@ microseconds. A lower filter resistance would shorten the settling and pass
 more of the reference's ripple to nbias. The run is a transient of the bias
 and macro from a supply ramp, saved at its inner nodes, outside CI.
 
+Latch bench offset too small
+----------------------------
+
+The latch bench first ramped the supply with 20 mV at the gates, which was
+meant to exceed three sigma of mismatch. It moved the drains by 6.5 mV, while
+the loop bench's 20 mismatch samples at tt give a drain offset of 5.8 mV one
+sigma, 17 mV at three sigma. The offset is now 60 mV at the gates, which moves
+the drains by 19 to 21 mV at the four corners and still finds no second state.
+
 Recorded runs
 =============
 

@@ -88,7 +88,7 @@ shows each case.
        loads can never fall to the half current that the latched state needs,
        and the sense resistors are 2.5 kohm. The latch bench finds no second
        state at the four corners.
-     - latch bench (``latch_free``): a ramp with a 20 mV gate offset of either
+     - latch bench (``latch_free``): a ramp with a 60 mV gate offset of either
        sign, and a released 0.5 V kick of either sign
    * - R10
      - The reference's 1 Mohm and 1 pF return to the rippled supply. Through

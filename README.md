@@ -90,11 +90,14 @@ sigma.
 | Zero-phase gain, mismatch | at least 6 dB | | 7.8 dB | tt | met |
 | Pushing, mismatch | at most 40 ppm | | 6.8 ppm | ss_cold | met |
 | Model against the zero-phase frequency | at most 10 ppm | | | | not built, pending |
-| Drain offset after a latch attempt (own row) | at most 50 mV | 6.4 mV | 6.9 mV | ff_cold | met |
+| Drain offset after a latch attempt (own row) | at most 50 mV | 20.8 mV | 21.5 mV | ff_cold | met |
 
 The last row is the project's own. The latch bench ramps the supply with a
-20 mV gate offset of either sign and releases a 0.5 V kick of either sign, and
-a pair that found a second dc state would hold hundreds of millivolts there.
+60 mV gate offset of either sign, which offsets the drains by more than three
+sigma of the loop bench's 20 mismatch samples (17 mV at tt), and releases a
+0.5 V kick of either sign. A pair that found a second dc state would hold
+hundreds of millivolts there. Its figures come from `signoff sim` of the latch
+bench at the four corners, after the full run.
 
 The run took 6 minutes 6 seconds on eight cores. Each transient run takes one
 core. At tt the steady run took 2.6 minutes, the ramp 4.4 minutes and the
