@@ -21,6 +21,9 @@ Rant ant 0 50
 
 .save v(xp) v(xn) v(ant) i(vsup)
 
+* trapezoidal only, since gear damps the resonator more than the loop grows it
+.options method=trap
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -21,6 +21,9 @@ Xmatch rfout vdd ant lmatch
 Rant ant 0 50
 Inoise xp xn dc 0 ac 1 trrandom(2 {noise_step} 0 {sigma} 0)
 
+* trapezoidal only, since gear damps the resonator more than the loop grows it
+.options method=trap
+
 .control
 set wr_singlescale
 set wr_vecnames

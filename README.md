@@ -35,37 +35,6 @@ Sensor Powered by Vibration Energy Harvesting", Section IV.A.
 | flosonic_open | The four blocks with the probe points ga, gb and pgate_ota left open | vdd vss iref xp xn ga gb pgate_ota pgate rfout |
 | flosonic | The delivered macro, flosonic_open with ga on xn, gb on xp and pgate_ota on pgate | vdd vss iref xp xn rfout |
 
-## Design
-
-The pair runs at 300 uA a side with about 5 mS of transconductance. Chp of
-1.8 pF holds the loop gain from about 3 MHz to 40 MHz at the ratio of Chp to
-C0 + CL, about -13 dB, and a MIM capacitor across the drains
-sets CL near 0.3 pF so that the zero-phase frequency stays inside the band at
-every corner. The split sources are wide and long (144 um at 2 um) because
-their output resistance sets the loop gain at dc.
-
-Six of the nine fingers of each PMOS load are biased from a fixed replica and
-carry 75% of the source current. The OTA drives the other three. The loads can
-therefore never fall to the half current that a latched pair needs, which
-removes the core's second dc state, and the common-mode loop keeps enough gain
-to hold the drains without a large compensation capacitor. The OTA is
-Miller-compensated from pgate onto vcm, with the 2.5 kohm rppd sense resistors
-as the nulling resistor.
-
-The buffer is a source-coupled pair with its own tail and cascodes, so the
-drains' common-mode ripple does not reach the output as a single-ended device
-would pass it. nbias reaches every current source through a 114 kHz rhigh and
-MIM filter, because the reference returns to the rippled supply, and the
-buffer tail, whose current sets the output amplitude, has a second filter.
-
-Every MOS takes its junction areas and perimeters from the kit's subcircuit,
-which computes them from w and ng when none are given, and the long nets carry
-the kit's cparasitic as an estimate of their wiring until the cells are drawn.
-
-The review of the plan, with the test that covers each finding, is in
-doc/design_review.rst. Each design failure met so far, with its cause and fix,
-is in doc/design_notes.rst.
-
 ## Results
 
 Every figure below comes from one `signoff run signoff/flosonic.toml` on
@@ -135,6 +104,37 @@ benches at the four corners and the mismatch samples, and holds each figure to
 the specification. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which `make check` prints before the run.
+
+## Design
+
+The pair runs at 300 uA a side with about 5 mS of transconductance. Chp of
+1.8 pF holds the loop gain from about 3 MHz to 40 MHz at the ratio of Chp to
+C0 + CL, about -13 dB, and a MIM capacitor across the drains
+sets CL near 0.3 pF so that the zero-phase frequency stays inside the band at
+every corner. The split sources are wide and long (144 um at 2 um) because
+their output resistance sets the loop gain at dc.
+
+Six of the nine fingers of each PMOS load are biased from a fixed replica and
+carry 75% of the source current. The OTA drives the other three. The loads can
+therefore never fall to the half current that a latched pair needs, which
+removes the core's second dc state, and the common-mode loop keeps enough gain
+to hold the drains without a large compensation capacitor. The OTA is
+Miller-compensated from pgate onto vcm, with the 2.5 kohm rppd sense resistors
+as the nulling resistor.
+
+The buffer is a source-coupled pair with its own tail and cascodes, so the
+drains' common-mode ripple does not reach the output as a single-ended device
+would pass it. nbias reaches every current source through a 114 kHz rhigh and
+MIM filter, because the reference returns to the rippled supply, and the
+buffer tail, whose current sets the output amplitude, has a second filter.
+
+Every MOS takes its junction areas and perimeters from the kit's subcircuit,
+which computes them from w and ng when none are given, and the long nets carry
+the kit's cparasitic as an estimate of their wiring until the cells are drawn.
+
+The review of the plan, with the test that covers each finding, is in
+doc/design_review.rst. Each design failure met so far, with its cause and fix,
+is in doc/design_notes.rst.
 
 ## Repository
 
