@@ -37,8 +37,9 @@ Sensor Powered by Vibration Energy Harvesting", Section IV.A.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/flosonic.toml` on
-2026-12-22, on the schematic with estimated wire loads. No cell is drawn yet, so
+Every figure below comes from one `signoff run signoff/flosonic.toml`, made by
+`.ci/run` on a clean clone on 2026-12-22, on the schematic with estimated wire
+loads. No cell is drawn yet, so
 no figure is from an extracted layout. The worst case is over the four corners
 (tt, ss_hot, ss_cold, ff_cold) or over 20 fixed-seed mismatch samples at three
 sigma.
@@ -65,10 +66,9 @@ The last row is the project's own. The latch bench ramps the supply with a
 60 mV gate offset of either sign, which offsets the drains by more than three
 sigma of the loop bench's 20 mismatch samples (17 mV at tt), and releases a
 0.5 V kick of either sign. A pair that found a second dc state would hold
-hundreds of millivolts there. Its figures come from `signoff sim` of the latch
-bench at the four corners, after the full run.
+hundreds of millivolts there.
 
-The run took 6 minutes 6 seconds on eight cores. Each transient run takes one
+The whole of `.ci/run` took 6 minutes on eight cores. Each transient run takes one
 core. At tt the steady run took 2.6 minutes, the ramp 4.4 minutes and the
 ripple 3.2 minutes, and no run at any corner took longer than the ramp at tt.
 
