@@ -39,10 +39,9 @@ Sensor Powered by Vibration Energy Harvesting", Section IV.A.
 
 Every figure below comes from one `signoff run signoff/flosonic.toml`, made by
 `.ci/run` on a clean clone on 2026-12-22, on the schematic with estimated wire
-loads. No cell is drawn yet, so
-no figure is from an extracted layout. The worst case is over the four corners
-(tt, ss_hot, ss_cold, ff_cold) or over 20 fixed-seed mismatch samples at three
-sigma.
+loads. No cell is drawn yet, so no figure is from an extracted layout. The worst
+case is over the four corners (tt, ss_hot, ss_cold, ff_cold) or over 20
+fixed-seed mismatch samples at three sigma.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
