@@ -29,7 +29,7 @@ Sensor Powered by Vibration Energy Harvesting", Section IV.A.
 | Cell | Contents | Ports |
 |---|---|---|
 | flosonic_bias | Reference diode with an rhigh ripple filter to nbias, PMOS reference, pair replica for vcmref, cascode bias | vdd vss iref nbias vcmref vcas |
-| flosonic_core | Cross-coupled pair M1 and M2 at 300 uA each, split sources, Chp of 1.8 pF, loads split into a fixed part and a part on pgate, 3 kohm rppd sense resistors, CL trim capacitor | vdd vss xp xn ga gb nbias pgate vcm |
+| flosonic_core | Cross-coupled pair M1 and M2 at 300 uA each, split sources, Chp of 1.8 pF, loads split into a fixed part and a part on pgate, 2.5 kohm rppd sense resistors, CL trim capacitor | vdd vss xp xn ga gb nbias pgate vcm |
 | flosonic_cmfb | Five-transistor OTA comparing vcm with vcmref, Miller-compensated onto vcm | vdd vss vcm vcmref nbias pgate |
 | flosonic_buffer | Source-coupled NMOS pair with its own tail and cascodes, one cascode drain on rfout | vdd vss xp xn nbias vcas rfout |
 | flosonic_open | The four blocks with the probe points ga, gb and pgate_ota left open | vdd vss iref xp xn ga gb pgate_ota pgate rfout |
@@ -67,16 +67,17 @@ sigma of the loop bench's 20 mismatch samples (17 mV at tt), and releases a
 0.5 V kick of either sign. A pair that found a second dc state would hold
 hundreds of millivolts there.
 
-The whole of `.ci/run` took 6 minutes on eight cores. Each transient run takes one
-core. At tt the steady run took 2.6 minutes, the ramp 4.4 minutes and the
+The whole of `.ci/run` took 6 minutes on eight cores. Each transient run takes
+one core. At tt the steady run took 2.6 minutes, the ramp 4.4 minutes and the
 ripple 3.2 minutes, and no run at any corner took longer than the ramp at tt.
 
 Everything not met or not built is listed in `signoff/pending`, which includes
 the model, the layout of every cell, the planted faults, the datasheet and the
 capless regulator. Three tests of the resonator part are kept as known misses
 (`xfail`). They compare the resonator's zero-phase crossings with the lossless
-resonances of the architecture's table, from which the crossings sit 3.05 ppm
-inside, and a second test that allows for that shift passes.
+resonances tabled in the Resonator section of the Flosonic architecture, from
+which the crossings sit 3.05 ppm inside, and a second test that allows for that
+shift passes.
 
 ## Getting started
 
@@ -108,9 +109,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 
 The pair runs at 300 uA a side with about 5 mS of transconductance. Chp of
 1.8 pF holds the loop gain from about 3 MHz to 40 MHz at the ratio of Chp to
-C0 + CL, about -13 dB, and a MIM capacitor across the drains
-sets CL near 0.3 pF so that the zero-phase frequency stays inside the band at
-every corner. The split sources are wide and long (144 um at 2 um) because
+C0 + CL, about -13 dB, and a MIM capacitor across the drains sets CL near
+0.3 pF so that the zero-phase frequency stays inside the band at every corner. The split sources are wide and long (144 um at 2 um) because
 their output resistance sets the loop gain at dc.
 
 Six of the nine fingers of each PMOS load are biased from a fixed replica and
