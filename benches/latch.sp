@@ -1,5 +1,6 @@
 second dc state of the core, from a supply ramp with a gate offset and after a forced latch
 .include ../cells/flosonic_open.spice
+.include parts/lmatch.spice
 
 * offset held for the whole run, or a kick released at 2 us
 .param kick=0 hold=0
@@ -16,8 +17,8 @@ Vgb gb xp dc 0
 
 * the motional branch is open at dc, so the static capacitance stands for the resonator
 Csaw xp xn 8p
-Lshunt rfout vdd 74.7n
-Rant rfout vdd 600
+Xmatch rfout vdd ant lmatch
+Rant ant 0 50
 
 .control
 let worst = 0
