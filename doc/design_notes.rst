@@ -3,6 +3,10 @@ Design notes
 
 Each note records a design failure met while the first cut was simulated, its
 cause and its fix. Figures are from the schematic at tt unless a corner is named.
+They come from ``signoff sim`` of the bench that each note names, or from a
+whole ``signoff run`` where the note says so, at the state of the design the
+note describes. The figures of the final design are in the README, from the
+last ``.ci/run`` on a clean clone.
 
 Common-mode loop gain of 2.8 dB
 -------------------------------
