@@ -1,11 +1,13 @@
-the macro from a 1 us supply ramp, the resonator holding half its steady amplitude
+the macro from a 1 us supply ramp, the resonator starting near its settled amplitude
 .include ../cells/flosonic.spice
 .include ../cells/flosonic_open.spice
 .include parts/saw_bvd.spice
 .include parts/lmatch.spice
 
-* motional capacitor voltage at half the steady amplitude
-.param preset=6.5
+* motional capacitor voltage near the settled amplitude at tt
+* the unbiased macro damps the resonator during the ramp and the loop restores it,
+* so presets of 34.6 and 42 V agree within 1% by 3.5 us
+.param preset=35
 
 * supply and reference
 Vsup sup 0 pwl(0 0 1u {vdd})
@@ -23,6 +25,11 @@ Rant ant 0 50
 
 * trapezoidal only, since gear damps the resonator more than the loop grows it
 .options method=trap
+
+* currents converge to 10 pA, since at the default 1 pA the start from some presets stalls
+* on the preset source's current in its first femtoseconds (ss_hot from 29.3117 V, for one)
+* 100 pA also starts, but moved idd by 0.7% at tt where 10 pA moves it by 0.06%
+.options abstol=1e-11
 
 .control
 set wr_singlescale

@@ -4,8 +4,8 @@ steady oscillation from a preset resonator state
 .include parts/saw_bvd.spice
 .include parts/lmatch.spice
 
-* motional capacitor voltage near the steady amplitude
-.param preset=13
+* motional capacitor voltage for the settling run, inside the settled 28 to 35 V of the four corners
+.param preset=32
 
 * supply and reference
 Vsup sup 0 {vdd}
@@ -19,15 +19,38 @@ Xsaw xp xn saw_bvd preset={preset}
 Xmatch rfout vdd ant lmatch
 Rant ant 0 50
 
-.save v(xp) v(xn) v(ant) i(vsup)
+.save v(xp) v(xn) v(ant) i(vsup) v(xsaw.m2) v(xsaw.m3)
 
 * trapezoidal only, since gear damps the resonator more than the loop grows it
 .options method=trap
+
+* currents converge to 10 pA, since at the default 1 pA the start from some presets stalls
+* on the preset source's current in its first femtoseconds (ss_hot from 29.3117 V, for one)
+* 100 pA also starts, but moved idd by 0.7% at tt where 10 pA moves it by 0.06%
+.options abstol=1e-11
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+
+* settled motional amplitude
+* a coarse step lowers every resonance alike but moves the amplitude little (0.1% from 10 ps at tt)
+tran 40p 4u 0 40p
+let vm = v(xsaw.m2)-v(xsaw.m3)
+* a failed meas keeps the old value, so it starts from zero and zero stops the run
+let vm_rms = 0
+meas tran vm_rms rms vm from=3.8u to=4u
+if vm_rms <= 0
+  echo "error: no motional amplitude at the end of the settling run"
+  quit 1
+end
+let settled = sqrt(2)*vm_rms
+echo "preset_v = $&settled"
+alterparam preset = $&settled
+reset
+
+* measuring run from the settled preset
 tran 7p 1.2u 0 7p
 let vd = v(xp)-v(xn)
 let vload = v(ant)

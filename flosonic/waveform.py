@@ -10,6 +10,9 @@ MIN_PERIODS = 20
 MIN_CARRIER_V = 1e-3
 POINTS_PER_PERIOD = 32
 
+# a settled envelope moves by at most this fraction of the unloaded resonator's decay rate
+SETTLED_FRACTION = 0.1
+
 # growth measurement
 RAMP_STEP_S = 25e-12
 RAMP_MARGIN_HZ = 10e6
@@ -45,21 +48,20 @@ def rising_crossings(t, v):
 
 
 def carrier(t, v, start, stop, name):
-    """Frequency over whole periods and the span of those periods."""
+    """Frequency over whole periods and the rising crossings that bound them."""
     inside = (t >= start) & (t <= stop)
     crossings = rising_crossings(t[inside], v[inside])
     if len(crossings) < MIN_PERIODS + 1:
         raise MeasurementError(f"{name}: no carrier ({max(len(crossings) - 1, 0)} periods in the window)")
     first, last = crossings[0], crossings[-1]
-    periods = len(crossings) - 1
 
     # a step over a tenth of a period fails, because the fitted amplitudes would be interpolation artefacts
-    f = periods / (last - first)
+    f = (len(crossings) - 1) / (last - first)
     span = (t >= first) & (t <= last)
     largest_step = np.max(np.diff(t[span]))
     if largest_step > 0.1 / f:
         raise MeasurementError(f"{name}: time step reaches {largest_step * 1e12:.0f} ps, over a tenth of the carrier period")
-    return f, first, last, periods
+    return f, crossings
 
 
 def tones(t, v, frequencies, start, periods, f):
@@ -71,6 +73,32 @@ def tones(t, v, frequencies, start, periods, f):
     solution, *_ = np.linalg.lstsq(columns, np.interp(grid, t, v), rcond=None)
     n = len(frequencies)
     return np.hypot(solution[1:n + 1], solution[n + 1:])
+
+
+def envelope_rate(t, v, crossings):
+    """Slope of the log fundamental amplitude, one amplitude per period between crossings, in 1/s."""
+    starts, stops = crossings[:-1], crossings[1:]
+    phase = np.arange(POINTS_PER_PERIOD) / POINTS_PER_PERIOD
+    samples = np.interp(starts[:, None] + np.outer(stops - starts, phase), t, v)
+    amplitude = np.abs(samples @ np.exp(-2j * np.pi * phase)) * 2 / POINTS_PER_PERIOD
+    return np.polyfit((starts + stops) / 2, np.log(amplitude), 1)[0]
+
+
+def settled_limit():
+    """Largest envelope rate of a settled carrier, a tenth of Rm/(2 Lm), in 1/s."""
+    values = resonator.motional()
+    return SETTLED_FRACTION * values["rm"] / (2 * values["lm"])
+
+
+def check_settled(rate, name):
+    # a dead circuit's ring decays at least at Rm/(2 Lm), since loading only speeds it
+    limit = settled_limit()
+    if not np.isfinite(rate):
+        raise MeasurementError(f"{name}: envelope rate is {rate}")
+    if abs(rate) > limit:
+        trend = "decays" if rate < 0 else "grows"
+        raise MeasurementError(f"{name}: envelope {trend} at {rate * 1e-6:+.4f} /us, "
+                               f"beyond the {limit * 1e-6:.4f} /us of a settled carrier")
 
 
 def average(t, v, start, stop):
@@ -85,10 +113,13 @@ def steady(t, vd, vload, idd, temp_c, start=None, stop=None):
         start = t[0] + 0.6 * (t[-1] - t[0])
     start, stop = window(t, start, stop, "steady")
 
-    f, first, last, periods = carrier(t, vd, start, stop, "steady")
+    f, crossings = carrier(t, vd, start, stop, "steady")
+    first, last, periods = crossings[0], crossings[-1], len(crossings) - 1
     swing = tones(t, vd, [f], first, periods, f)[0]
     if swing < MIN_CARRIER_V:
         raise MeasurementError(f"steady: no carrier (fundamental of vd is {swing * 1e3:.3g} mV)")
+    rate = envelope_rate(t, vd, crossings)
+    check_settled(rate, "steady")
     load = tones(t, vload, [f], first, periods, f)[0]
 
     return {
@@ -97,6 +128,7 @@ def steady(t, vd, vload, idd, temp_c, start=None, stop=None):
         "vd_peak_v": swing,
         "pout_dbm": 10 * np.log10(load**2 / (2 * 50) / 1e-3),
         "idd_ma": average(t, idd, first, last) * 1e3,
+        "envelope_rate_per_us": rate * 1e-6,
     }
 
 
@@ -129,7 +161,8 @@ def growth(t, vd, temp_c, ramp_end=1e-6, ref_delay=0.5e-6):
 def ripple(t, vload, vcm, start=5e-6, ripple_hz=10e6):
     start, stop = window(t, start, None, "ripple")
 
-    f, first, last, periods = carrier(t, vload, start, stop, "ripple")
+    f, crossings = carrier(t, vload, start, stop, "ripple")
+    first, last, periods = crossings[0], crossings[-1], len(crossings) - 1
     if f < 10 * ripple_hz:
         raise MeasurementError(f"ripple: no carrier (vload crosses its mean at {f / 1e6:.4g} MHz)")
     if (last - first) * ripple_hz < 5:
@@ -138,6 +171,8 @@ def ripple(t, vload, vcm, start=5e-6, ripple_hz=10e6):
     load = tones(t, vload, frequencies, first, periods, f)
     if load[0] < MIN_CARRIER_V:
         raise MeasurementError(f"ripple: no carrier (vload fundamental is {load[0] * 1e3:.3g} mV)")
+    rate = envelope_rate(t, vload, crossings)
+    check_settled(rate, "ripple")
     common = tones(t, vcm, frequencies, first, periods, f)
 
     low, high = 20 * np.log10(load[1:3] / load[0])
@@ -147,6 +182,7 @@ def ripple(t, vload, vcm, start=5e-6, ripple_hz=10e6):
         "spur_low_dbc": low,
         "spur_high_dbc": high,
         "cm_ripple_mv": common[3] * 1e3,
+        "envelope_rate_per_us": rate * 1e-6,
     }
 
 

@@ -39,7 +39,7 @@ def test_command_line(tmp_path):
     done = run(["steady"], tmp_path)
     assert done.returncode == 0, done.stderr
     values = figures(done.stdout)
-    assert set(values) == {"f_hz", "band", "vd_peak_v", "pout_dbm", "idd_ma"}
+    assert set(values) == {"f_hz", "band", "vd_peak_v", "pout_dbm", "idd_ma", "envelope_rate_per_us"}
     assert values["idd_ma"] == pytest.approx(1.12, rel=1e-3)
 
 
@@ -52,6 +52,16 @@ def test_command_line_failure(tmp_path, temp, message):
     assert done.stdout == ""
     assert len(done.stderr.strip().splitlines()) == 1
     assert message in done.stderr
+
+
+def test_command_line_ring_down_fails(tmp_path):
+    record = steady_record(timebase(0.3e-6, 8e-12, 12e-12))
+    record["vd"] = record["vd"] * np.exp(-record["time"] / 2.33e-6)
+    write_table(tmp_path / "steady.txt", record)
+    done = run(["steady"], tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "steady: envelope decays at -0.429" in done.stderr
 
 
 def test_every_bench_prints_its_names(tmp_path, capsys, monkeypatch):
@@ -69,8 +79,8 @@ def test_every_bench_prints_its_names(tmp_path, capsys, monkeypatch):
         "loop": ["lf_gain_db", "zp_freq_hz", "zp_gain_db", "zp_band", *supplies, "pushing_ppm"],
         "cmfb": ["phase_margin_deg", "unity_hz", "dc_gain_db"],
         "ramp": ["growth", "env_ref_v", "env_end_v"],
-        "ripple": ["f_hz", "spur_dbc", "spur_low_dbc", "spur_high_dbc", "cm_ripple_mv"],
-        "steady": ["f_hz", "band", "vd_peak_v", "pout_dbm", "idd_ma"],
+        "ripple": ["f_hz", "spur_dbc", "spur_low_dbc", "spur_high_dbc", "cm_ripple_mv", "envelope_rate_per_us"],
+        "steady": ["f_hz", "band", "vd_peak_v", "pout_dbm", "idd_ma", "envelope_rate_per_us"],
     }
     options = {"ramp": ["--ramp-end", "0.2e-6", "--ref-delay", "0.1e-6"], "ripple": ["--from", "0.2e-6"]}
     for bench, names in expected.items():

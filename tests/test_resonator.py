@@ -200,9 +200,13 @@ def extrema(time, wave):
 def test_preset_starts_cm_charged(ringing):
     assert ringing["ring"][0] == pytest.approx(10.0, rel=1e-3)
     times, values = extrema(ringing["time"], ringing["ring"])
-    first = values[times > 10e-12][:3]
+    released = times > 100e-12
+    first, when = values[released][:3], times[released][:3]
     assert len(first) == 3
-    assert np.all(np.abs(np.abs(first) - 10.0) < 0.5)
+
+    # the load of 50 ohm rings the branch down from the released 10 V
+    expected = 10.0 * np.exp(-when / (RING_TAU_NS * 1e-9))
+    assert np.all(np.abs(np.abs(first) - expected) < 0.2)
     assert np.all(first[:-1] * first[1:] < 0)
 
 

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 from scipy import signal
@@ -67,6 +69,68 @@ def test_steady_coarse_step_fails():
     record = steady_record(timebase(1e-6, 280e-12, 320e-12))
     with pytest.raises(MeasurementError, match="time step"):
         waveform.steady(record["time"], record["vd"], record["vload"], record["idd"], 25.0)
+
+
+# settled envelope
+
+LIMIT = waveform.settled_limit()
+
+
+def test_limit_is_a_tenth_of_the_motional_decay():
+    values = resonator.motional()
+    assert 2 * values["lm"] / values["rm"] == pytest.approx(2.33e-6, abs=0.005e-6)
+    assert LIMIT == pytest.approx(0.1 / 2.3253e-6, rel=1e-4)
+
+
+def enveloped(rate, seed=1):
+    """The steady record with its carrier scaled by exp(rate t)."""
+    record = steady_record(timebase(1e-6, 5e-12, 10e-12, seed))
+    record["vd"] = 0.08 + (record["vd"] - 0.08) * np.exp(rate * record["time"])
+    return record
+
+
+def measure(record):
+    return waveform.steady(record["time"], record["vd"], record["vload"], record["idd"], 25.0)
+
+
+def test_motional_ring_down_fails():
+    values = resonator.motional()
+    rate = -values["rm"] / (2 * values["lm"])
+    with pytest.raises(MeasurementError, match=re.escape(f"steady: envelope decays at {rate * 1e-6:+.4f} /us")):
+        measure(enveloped(rate))
+
+
+@pytest.mark.parametrize("scale", [-0.9, 0.9])
+def test_inside_the_limit_passes(scale):
+    figures = measure(enveloped(scale * LIMIT))
+    assert figures["envelope_rate_per_us"] == pytest.approx(scale * LIMIT * 1e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("scale, trend", [(-1.1, "decays"), (1.1, "grows"), (8, "grows")])
+def test_outside_the_limit_fails(scale, trend):
+    with pytest.raises(MeasurementError, match=re.escape(f"envelope {trend} at {scale * LIMIT * 1e-6:+.4f} /us")):
+        measure(enveloped(scale * LIMIT))
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_settled_carrier_under_noise_passes(seed):
+    record = enveloped(0, seed)
+    noise = low_noise(record["time"], 0.015, seed) + 0.015 * np.random.default_rng(seed).standard_normal(len(record["time"]))
+    record["vd"] = record["vd"] + noise
+    figures = measure(record)
+    assert abs(figures["envelope_rate_per_us"]) < 0.15 * LIMIT * 1e-6
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+@pytest.mark.parametrize("shortest, longest", [(3.5e-12, 7e-12), (1.75e-12, 3.5e-12)])
+def test_frequency_difference(seed, shortest, longest):
+    t = timebase(1.2e-6, shortest, longest, seed)
+    found = []
+    for f, rate in [(F_STEADY, 0.9 * LIMIT), (F_STEADY * (1 + 2e-6), -0.9 * LIMIT)]:
+        record = steady_record(t, f)
+        vd = 0.08 + (record["vd"] - 0.08) * np.exp(rate * t)
+        found.append(waveform.steady(t, vd, record["vload"], record["idd"], 25.0)["f_hz"])
+    assert (found[1] - found[0]) / found[0] * 1e6 == pytest.approx(2, abs=0.05)
 
 
 def test_steady_from_file(tmp_path):
@@ -198,6 +262,19 @@ def test_ripple_without_carrier_fails(carrier, feedthrough):
     record = ripple_record(RIPPLE_TIME, -55, -62, carrier, feedthrough)
     with pytest.raises(MeasurementError, match="no carrier"):
         waveform.ripple(record["time"], record["vload"], record["vcm"], start=0.5e-6)
+
+
+@pytest.mark.parametrize("scale, trend", [(-0.9, None), (0.9, None), (-1.1, "decays"), (1.1, "grows")])
+def test_ripple_envelope_limit(scale, trend):
+    record = ripple_record(RIPPLE_TIME, -55, -62)
+    t = record["time"]
+    vload = record["vload"] * np.exp(scale * LIMIT * t) * (1 + 0.03 * np.sin(2 * np.pi * RIPPLE_HZ * t + 0.5))
+    if trend:
+        with pytest.raises(MeasurementError, match=f"ripple: envelope {trend} at"):
+            waveform.ripple(t, vload, record["vcm"], start=0.5e-6)
+    else:
+        figures = waveform.ripple(t, vload, record["vcm"], start=0.5e-6)
+        assert figures["envelope_rate_per_us"] == pytest.approx(scale * LIMIT * 1e-6, rel=0.05)
 
 
 def test_ripple_short_window_fails():
