@@ -15,18 +15,24 @@ XMpp pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 * 0.5 pF, holds the pmos gate-source voltage against supply ripple
 XCp pbias vdd cap_cmim w=18.3u l=18.3u
 
-* common-mode reference: pair replica at the pair's 0.24 um/uA over 22 kohm,
-* which stands for the split source's 0.22 V of headroom
+* common-mode reference: pair replica at the pair's 0.24 um/uA over 26 kohm,
+* which stands for the split source's 0.26 V of headroom
+* 22 kohm left the sources at their saturation voltage with ss devices and bcs resistors at 120 C
 XMpr vcmref pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMrep vcmref vcmref nrep vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-XRoff nrep vss vss rppd w=0.5u l=42u
+XRoff nrep vss vss rppd w=0.5u l=50u
 XCr vcmref vss cap_cmim w=25.8u l=25.8u
 
 * cascode bias near 0.84 V, low enough that its pmos source stays saturated at 1.08 V
 * the narrow diode gives the gate-source voltage, 21 kohm the rest, 4 pF filters it
-XMpc vcas pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-XMcr vcas vcas ncas vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+XMpc vcasgen pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMcr vcasgen vcasgen ncas vss sg13_lv_nmos w=0.7u l=0.13u ng=1
 XRcas ncas vss vss rppd w=0.5u l=40u
-XCc vcas vss cap_cmim w=51.6u l=51.6u
+XCc vcasgen vss cap_cmim w=51.6u l=51.6u
+
+* second filter, 100 kohm and 2 pF, about 0.8 MHz
+* vcas carries no dc current, and its ripple reaches rfout through the buffer cascodes
+XRcf vcasgen vcas vss rhigh w=0.5u l=34u
+XCcf vcas vss cap_cmim w=36.5u l=36.5u
 
 .ends

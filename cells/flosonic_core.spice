@@ -23,7 +23,15 @@ XMp2c xn pgate vdd vdd sg13_lv_pmos w=45u l=0.5u ng=3
 
 * fixed load bias, one load finger over a sink at the source density, 37.5 uA
 XMpf pfix pfix vdd vdd sg13_lv_pmos w=15u l=0.5u ng=1
-XMsf pfix nbias vss vss sg13_lv_nmos w=18u l=2u ng=3
+XMsf pcas nbias vss vss sg13_lv_nmos w=18u l=2u ng=3
+
+* cascode on the sink, gate on the drains' common mode
+* without it pfix follows the supply ripple to only 95%, through the sink's output resistance
+XMsfc pfix vcm pcas vss sg13_lv_nmos w=18u l=0.5u ng=3
+
+* 2 pF, holds the fixed loads' source-gate voltage at 10 MHz and moves the pfix pole
+* out of the common-mode loop
+XCpf pfix vdd cap_cmim w=36.5u l=36.5u
 
 * common-mode sense, 2.5 kohm, low enough that a latched pair cannot hold one side off
 XRs1 xp vcm vss rppd w=1u l=9.4u
@@ -31,11 +39,5 @@ XRs2 xn vcm vss rppd w=1u l=9.4u
 
 * 0.2 pF, brings the resonator load capacitance to about 0.3 pF
 XCl xp xn cap_cmim w=11.5u l=11.5u
-
-* wire loads until drawn, estimates
-XCwp xp vss cparasitic c=15f
-XCwn xn vss cparasitic c=15f
-XCwsa sa vss cparasitic c=10f
-XCwsb sb vss cparasitic c=10f
 
 .ends
