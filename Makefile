@@ -1,32 +1,36 @@
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup check test signoff demo corners halfstep clean
+.PHONY: all setup check test signoff demo corners halfstep pushing clean crossings ripple-frequencies
 
 all: benches/parts/saw_bvd.spice
 
 benches/parts/saw_bvd.spice: flosonic/saw_spice.py flosonic/resonator.py
 	$(PYTHON) -m flosonic.saw_spice
 
-# python packages that the measurements and tests import
+# python packages that the measurements, tests and layout scripts import
+PIP = -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore
 setup:
-	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore \
-	  "numpy>=2.0" "scipy>=1.11" "pytest>=8"
+	$(PYTHON) $(PIP) "numpy>=2.0" "scipy>=1.11" "pytest>=8"
+	$(PYTHON_EXE) -c "import pya" 2>/dev/null || $(PYTHON_EXE) $(PIP) "klayout>=0.29"
 
-check: setup all test signoff
+check: setup all layout test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # the pending list is printed with every run, met or not
-signoff: all
+signoff: all layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
+	signoff run signoff/flosonic_core.toml -j $(JOBS)
 	signoff run signoff/flosonic.toml -j $(JOBS)
 
 # the macro from a supply ramp at the typical corner, about 8 minutes on one core
+DEMO = build/demo
 demo: setup all
-	signoff sim signoff/flosonic.toml demo --corner tt
+	signoff sim signoff/flosonic.toml demo --corner tt --out $(DEMO)
 
 # one bench at the four corners while designing, e.g. make corners BENCH=loop
 corners: all
@@ -37,17 +41,97 @@ clean:
 
 # steady, ramp and ripple again at half their time step, at tt, to record in the design notes
 HALF = build/halfstep
-halfstep: all
+HALF_BENCHES = steady ramp ripple
+
+# a copy halves every transient step, the settling run's too, and stops the make where a step is left whole
+$(HALF)/halfstep.toml: signoff/flosonic.toml $(HALF_BENCHES:%=benches/%.sp)
 	mkdir -p $(HALF)
-	for bench in steady ramp ripple; do \
-	  sed -e 's#\.\./cells/#../../cells/#' -e 's#parts/#../../benches/parts/#' \
+	for bench in $(HALF_BENCHES); do \
+	  sed -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#parts/#$(CURDIR)/benches/parts/#' \
 	      -e 's#^tran 7p \(.*\) 7p$$#tran 3.5p \1 3.5p#' -e 's#^tran 40p \(.*\) 40p$$#tran 20p \1 20p#' \
 	      benches/$$bench.sp > $(HALF)/$$bench.sp; \
+	  test $$(grep -c '^tran ' benches/$$bench.sp) -eq $$(grep -Ec '^tran (3\.5p|20p) ' $(HALF)/$$bench.sp) || \
+	    { echo "$(HALF)/$$bench.sp: a transient step was not halved" >&2; exit 1; }; \
 	done
-	sed -n '1,/^\[spice\]/p' signoff/flosonic.toml > $(HALF)/halfstep.toml
-	sed -n '/^options/p' signoff/flosonic.toml >> $(HALF)/halfstep.toml
-	for bench in steady ramp ripple; do \
+	sed -n '1,/^\[spice\]/p' signoff/flosonic.toml > $@.new
+	sed -n '/^options/p' signoff/flosonic.toml >> $@.new
+	for bench in $(HALF_BENCHES); do \
 	  printf '[[bench]]\nname = "%s"\ndeck = "$(HALF)/%s.sp"\npost = "python3 -m flosonic.post %s"\n' \
-	    $$bench $$bench $$bench >> $(HALF)/halfstep.toml; \
+	    $$bench $$bench $$bench >> $@.new; \
 	done
-	signoff sim $(HALF)/halfstep.toml steady ramp ripple --corner tt
+	mv $@.new $@
+
+halfstep: all $(HALF)/halfstep.toml
+	signoff sim $(HALF)/halfstep.toml $(HALF_BENCHES) --corner tt --out $(HALF)/run
+
+# large-signal pushing from settled steady runs at both supply ends, at the bench's step and at half of it
+# a failed row (exit 1) still leaves its frequencies, and the table stops on any that is missing
+PUSH = build/pushing
+PUSH_CORNERS = tt ss_hot ss_cold ff_cold
+PUSH_JOBS ?= 3
+comma = ,
+space = $() $()
+pushing: all $(HALF)/halfstep.toml
+	awk '/^tran /{step = $$2} END{sub(/p$$/, "", step); if (step == "" || step + 0 > 10) {print "benches/steady.sp: measuring step of " step "p, over 10 ps" > "/dev/stderr"; exit 1}}' benches/steady.sp
+	signoff sim signoff/flosonic.toml steady --corner $(subst $(space),$(comma),$(PUSH_CORNERS)) --at vdd=1.08,1.32 \
+	  --samples 0 -j $(PUSH_JOBS) --out $(PUSH)/step || test $$? -eq 1
+	signoff sim $(HALF)/halfstep.toml steady --corner $(subst $(space),$(comma),$(PUSH_CORNERS)) --at vdd=1.08,1.32 \
+	  --samples 0 -j $(PUSH_JOBS) --out $(PUSH)/half || test $$? -eq 1
+	@test $$(for file in $(PUSH)/*/spec/steady/*/cells.spice; do tail -n +2 $$file | md5sum; done | sort -u | wc -l) -eq 1 || \
+	  { echo "$(PUSH): the cells changed between runs" >&2; exit 1; }
+	@printf '%-8s %-7s %18s %18s %12s %12s\n' corner step f_1080_hz f_1320_hz pushing_ppm change_ppm
+	@for corner in $(PUSH_CORNERS); do \
+	  for run in step half; do \
+	    deck=benches/steady.sp; test $$run = step || deck=$(HALF)/steady.sp; \
+	    step=$$(awk '/^tran /{step = $$2} END{print step}' $$deck); \
+	    for supply in 1.08 1.32; do \
+	      log=$(PUSH)/$$run/spec/steady/$${corner}_vdd_$$supply/post.log; \
+	      f=$$(awk '$$1 == "f_hz" && $$2 == "=" {print $$3}' $$log 2>/dev/null); \
+	      test -n "$$f" || { echo "$$log: no f_hz" >&2; cat $$log >&2; exit 1; }; \
+	      eval f_$${supply%.*}$${supply#*.}=$$f; \
+	    done; \
+	    pushing=$$(awk -v low=$$f_108 -v high=$$f_132 'BEGIN{printf "%.3f", (high - low) / ((high + low) / 2) * 1e6}'); \
+	    change=""; test $$run = step || change=$$(awk -v a=$$pushing -v b=$$pushed 'BEGIN{printf "%+.3f", a - b}'); \
+	    pushed=$$pushing; \
+	    printf '%-8s %-7s %18s %18s %12s %12s\n' $$corner $${step%p}ps $$f_108 $$f_132 $$pushing "$$change"; \
+	  done; \
+	done
+
+# the shortest bench of each block once at each crossing of the supply, temperature, process and passive ranges, on two cores
+CROSSINGS = ff_hot_low_supply ss_cold_high_supply ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSS = build/crossings/run
+crossings: all
+	rm -rf $(CROSS)
+	for corner in $(CROSSINGS); do \
+	  mkdir -p $(CROSS)/$$corner; \
+	  signoff sim benches/crossings.toml loop cmfb latch --corner $$corner --samples 0 -j 2 \
+	    --out $(CROSS)/$$corner/blocks > $(CROSS)/$$corner/blocks.out 2>&1 || true; \
+	done
+	@# one crossing to a call, so that each call's row verdicts belong to that crossing alone
+	printf '%s\n' $(CROSSINGS) | xargs -P 2 -I @ sh -c \
+	  'signoff sim benches/crossings.toml steady --corner @ --samples 0 -j 1 --out $(CROSS)/@/steady > $(CROSS)/@/steady.out 2>&1' || true
+	@# signoff sim also holds the typical-only rows at a crossing and then exits 1, so the table picks the verdicts that apply
+	$(PYTHON) benches/crossings.py --config benches/crossings.toml --runs $(CROSS) --output $(CROSS)/table.md $(CROSSINGS)
+
+# the core's layout from the kit's PCells, written to build/gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+.PHONY: layout
+layout: build/gds/flosonic_core.gds
+
+build/gds/flosonic_core.gds: layout/flosonic_core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/flosonic_core.py
+
+# the ripple bench at 3 and 30 MHz of supply ripple at ss_hot, to record in the design notes
+RIPPLE_FREQ = build/ripple_frequencies
+ripple-frequencies: all layout
+	mkdir -p $(RIPPLE_FREQ)
+	sed -n '1,/^\[spice\]/p' signoff/flosonic.toml > $(RIPPLE_FREQ)/ripple.toml
+	sed -n '/^options/p' signoff/flosonic.toml >> $(RIPPLE_FREQ)/ripple.toml
+	for mhz in 3 30; do \
+	  sed -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#parts/#$(CURDIR)/benches/parts/#' \
+	      -e "s#sin({vdd} 20m 10meg)#sin({vdd} 20m $${mhz}meg)#" benches/ripple.sp > $(RIPPLE_FREQ)/ripple_$$mhz.sp; \
+	  grep -q "20m $${mhz}meg" $(RIPPLE_FREQ)/ripple_$$mhz.sp || { echo "benches/ripple.sp: no 10 MHz source to replace" >&2; exit 1; }; \
+	  printf '[[bench]]\nname = "ripple_%s"\ndeck = "$(RIPPLE_FREQ)/ripple_%s.sp"\npost = "python3 -m flosonic.post ripple --ripple-hz %se6"\n' \
+	    $$mhz $$mhz $$mhz >> $(RIPPLE_FREQ)/ripple.toml; \
+	done
+	signoff sim $(RIPPLE_FREQ)/ripple.toml ripple_3 ripple_30 --corner ss_hot --samples 0 -j 2 --out $(RIPPLE_FREQ)/run
