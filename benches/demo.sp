@@ -26,11 +26,6 @@ Rant ant 0 50
 * trapezoidal only, since gear damps the resonator more than the loop grows it
 .options method=trap
 
-* currents converge to 10 pA, since at the default 1 pA the start from some presets stalls
-* on the preset source's current in its first femtoseconds (ss_hot from 29.3117 V, for one)
-* 100 pA also starts, but moved idd by 0.7% at tt where 10 pA moves it by 0.06%
-.options abstol=1e-11
-
 .control
 set wr_singlescale
 set wr_vecnames
