@@ -29,7 +29,7 @@ signoff: all layout
 
 # the macro from a supply ramp at the typical corner, about 8 minutes on one core
 DEMO = build/demo
-demo: setup all
+demo: setup all layout
 	signoff sim signoff/flosonic.toml demo --corner tt --out $(DEMO)
 
 # one bench at the four corners while designing, e.g. make corners BENCH=loop
@@ -61,22 +61,27 @@ $(HALF)/halfstep.toml: signoff/flosonic.toml $(HALF_BENCHES:%=benches/%.sp)
 	done
 	mv $@.new $@
 
-halfstep: all $(HALF)/halfstep.toml
-	signoff sim $(HALF)/halfstep.toml $(HALF_BENCHES) --corner tt --out $(HALF)/run
+# e.g. make halfstep HALF_CORNERS=ss_hot HALF_RUN=ripple
+HALF_CORNERS ?= tt
+HALF_RUN ?= $(HALF_BENCHES)
+halfstep: all layout $(HALF)/halfstep.toml
+	signoff sim $(HALF)/halfstep.toml $(HALF_RUN) --corner $(HALF_CORNERS) --samples 0 -j 3 --out $(HALF)/run/$(subst $(comma),_,$(HALF_CORNERS))
 
 # large-signal pushing from settled steady runs at both supply ends, at the bench's step and at half of it
 # a failed row (exit 1) still leaves its frequencies, and the table stops on any that is missing
 PUSH = build/pushing
 PUSH_CORNERS = tt ss_hot ss_cold ff_cold
 PUSH_JOBS ?= 3
+# e.g. make pushing PUSH_FLAGS=--schematic
+PUSH_FLAGS ?=
 comma = ,
 space = $() $()
-pushing: all $(HALF)/halfstep.toml
+pushing: all layout $(HALF)/halfstep.toml
 	awk '/^tran /{step = $$2} END{sub(/p$$/, "", step); if (step == "" || step + 0 > 10) {print "benches/steady.sp: measuring step of " step "p, over 10 ps" > "/dev/stderr"; exit 1}}' benches/steady.sp
 	signoff sim signoff/flosonic.toml steady --corner $(subst $(space),$(comma),$(PUSH_CORNERS)) --at vdd=1.08,1.32 \
-	  --samples 0 -j $(PUSH_JOBS) --out $(PUSH)/step || test $$? -eq 1
+	  --samples 0 -j $(PUSH_JOBS) $(PUSH_FLAGS) --out $(PUSH)/step || test $$? -eq 1
 	signoff sim $(HALF)/halfstep.toml steady --corner $(subst $(space),$(comma),$(PUSH_CORNERS)) --at vdd=1.08,1.32 \
-	  --samples 0 -j $(PUSH_JOBS) --out $(PUSH)/half || test $$? -eq 1
+	  --samples 0 -j $(PUSH_JOBS) $(PUSH_FLAGS) --out $(PUSH)/half || test $$? -eq 1
 	@test $$(for file in $(PUSH)/*/spec/steady/*/cells.spice; do tail -n +2 $$file | md5sum; done | sort -u | wc -l) -eq 1 || \
 	  { echo "$(PUSH): the cells changed between runs" >&2; exit 1; }
 	@printf '%-8s %-7s %18s %18s %12s %12s\n' corner step f_1080_hz f_1320_hz pushing_ppm change_ppm
