@@ -4,7 +4,7 @@ supply ripple of 20 mV peak at 10 MHz on a steady oscillation
 .include parts/saw_bvd.spice
 .include parts/lmatch.spice
 
-* motional capacitor voltage for the settling run, inside the settled 28 to 35 V of the four corners
+* motional capacitor voltage for the settling run, inside the settled 26 to 35 V of the four corners
 .param preset=32
 
 * supply and reference, both on the rippled rail

@@ -4,7 +4,7 @@ steady oscillation from a preset resonator state
 .include parts/saw_bvd.spice
 .include parts/lmatch.spice
 
-* motional capacitor voltage for the settling run, inside the settled 28 to 35 V of the four corners
+* motional capacitor voltage for the settling run, inside the settled 26 to 35 V of the four corners
 .param preset=32
 
 * supply and reference

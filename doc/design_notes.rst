@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note records a design failure met while the first cut was simulated, its
-cause and its fix. Figures are from the schematic at tt unless a corner is named.
+Each note records a design failure met while the design was simulated, its
+cause and its fix. Figures are from the schematic unless a note says that the
+core was extracted, and at tt unless a corner is named.
 They come from ``signoff sim`` of the bench that each note names, or from a
 whole ``signoff run`` where the note says so, at the state of the design the
 note describes. The figures of the final design are in the README, from the
@@ -116,13 +117,6 @@ with a small step, so the run averaged 9 ps steps. The noise value is now held
 for 400 ps, and its amplitude is corrected for the sinc^2 roll-off of a held
 value at 407 MHz (0.92). The ramp now runs in about 4 minutes.
 
-Solver stall at the resonator preset
-------------------------------------
-
-At ff_cold the steady bench stopped with 'timestep too small' at the 1 ps step
-of the preset source in series with Cm. The step now takes 20 ps, which adds
-about 3% of the motional current amplitude before the run proper begins.
-
 Supply current after a ramp
 ---------------------------
 
@@ -147,61 +141,402 @@ the loop bench's 20 mismatch samples at tt give a drain offset of 5.8 mV one
 sigma, 17 mV at three sigma. The offset is now 60 mV at the gates, which moves
 the drains by 19 to 21 mV at the four corners and still finds no second state.
 
+Function met with nothing biased
+--------------------------------
+
+With the 20 uA reference removed, the first cut's steady bench at tt still read
+band 0.954 with 0.14 V of differential swing, so ``function_typical`` and
+``function`` were met by a circuit that sustained nothing. The resonator was
+preset to a motional voltage and rang at its own frequency for the whole
+1.2 us run. The steady measurement now fits the log amplitude of the carrier,
+one value per period, across its window and fails when the envelope decays or
+grows faster than a tenth of Rm/(2 Lm), the rate at which the unloaded
+resonator rings down (0.043 per us). A dead circuit decays at least that fast,
+since loading only speeds the ring-down. The ripple bench applies the same
+check to the load over its spur window. The figure is printed as
+``envelope_rate_per_us``. A copy of the steady bench with the 20 uA reference
+removed, run on the final design at tt with ``signoff sim``, now stops with
+the envelope decaying at -0.49 per us, so ``function_typical`` gets no value
+and is missed.
+
+Steady window read before the amplitude settled
+-----------------------------------------------
+
+The first cut preset the motional capacitor to 13 V, while the settled
+amplitude is 26 to 35 V over the four corners. The envelope therefore still
+grew inside the measuring window and the frequency read 20 to 30 ppm high of
+its settled value. The steady and ripple benches now run twice. A settling run
+of 4 us at 40 ps starts from 32 V, the motional amplitude is measured over its
+last 0.2 us, and the measuring run starts from that amplitude. A coarse step
+warps every reactance alike and moves the settled amplitude by about 0.1%.
+In the last whole run the steady envelope still grew by 0.008 to 0.012 per us
+over the four corners, and the ripple bench's by under 0.001 per us, against
+the 0.043 per us limit.
+
+Solver stall at the preset release
+----------------------------------
+
+The preset source in series with Cm first stepped to zero in 1 ps, which
+stalled the solver at ff_cold, and then along a 20 ps ramp. The measuring run
+then stalled now and then in its first femtoseconds, on the preset source's
+branch current. Neither a 100 ps ramp nor abstol raised to 10 pA cured it: the
+steady bench stalled at ss_hot from a preset of 29.3117 V but ran from 29.3 V,
+and stalled at ff with wcs passives and 120 C from 37.1176 V. The kink of a
+linear release at t = 0 was the cause. The preset now falls along a half
+cosine over 100 ps, whose slope starts at zero. Ten presets from 28 to 37 V
+then started at ss_hot, at tt and at that crossing, with the default
+tolerances. The motional branch starts about a sixth of a period further on
+its cycle, which the settling run absorbs.
+
+Supply spur margin at ss_hot
+----------------------------
+
+The first cut met the supply spur row at ss_hot by 0.14 dB, with 14.3 mV of
+10 MHz common-mode ripple on the drains for 20 mV on the supply. Runs of the
+ripple bench at ss_hot on copies of the design, with test-only ideal elements
+where noted, located the path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the first cut
+     - Spur
+     - Drains' common-mode ripple
+   * - none
+     - -50.1 dBc
+     - 14.3 mV
+   * - buffer pair 80 um wide
+     - -49.3 dBc
+     - 14.3 mV
+   * - buffer pair 20 um wide
+     - -48.2 dBc
+     - 14.2 mV
+   * - buffer tail at half the current density, out of triode
+     - -48.4 dBc
+     - 14.3 mV
+   * - buffer inputs ac-coupled and biased from vcas through 40 kohm
+     - -46.0 dBc
+     - 14.3 mV
+   * - ideal vcas
+     - -51.3 dBc
+     - 14.3 mV
+   * - buffer inputs fed the differential voltage alone (ideal)
+     - -60.8 dBc
+     - 14.3 mV
+
+The buffer converts the common mode of its inputs into amplitude and phase
+modulation, and no change inside the buffer reduced it. The common mode of the
+drains is therefore the path, as the review of the first cut suggested. A
+small-signal run at the operating point showed why it was large at ss_hot
+alone. The drains followed the supply to 65% at 10 MHz (19% at tt), and pgate
+to 128%. The OTA input on the mirror side had 0.15 V of drain voltage against
+0.26 V of saturation voltage, because the 6 um PMOS mirror needed 0.62 V of
+source-gate voltage at 120 C. The OTA then lost most of its gain at ss_hot.
+
+Three changes were tried in turn on the schematic, each recorded with the
+ripple bench at ss_hot and the cmfb bench at ff_cold, where the phase margin
+is least.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Spur at ss_hot
+     - Common-mode ripple
+     - Phase margin at ff_cold
+   * - OTA mirror 24 um
+     - -51.8 dBc
+     - 9.6 mV
+     - 66 deg
+   * - and the OTA tail doubled to 60 uA
+     - -53.2 dBc
+     - 6.6 mV
+     - 53 deg
+   * - and a second RC filter on vcas
+     - -54.0 dBc
+     - 6.6 mV
+     - 51 deg (extracted core)
+
+The third meets 3 dB of margin but gives up 19 degrees of phase margin, so it
+was not kept. The fixed loads' gate pfix turned out to be a pole inside the
+common-mode loop as well as a ripple path. A cascode on the sink under the
+fixed-load diode, with its gate on vcm, and 2 pF from pfix to vdd restore the
+phase margin to 69 deg at ff_cold on the schematic. The final design keeps the
+24 um mirror, the 60 uA tail, the 0.5 pF Miller capacitor and the vcas filter,
+and reads -54.6 dBc with 6.4 mV of common-mode ripple at ss_hot on the
+schematic. Two further changes made things worse and were dropped. Loads at
+l = 1 um, twice as wide, raised the supply transfer to the drains from 0.37 to
+0.44 at ss_hot, since their capacitance to the n-well outweighs their higher
+output resistance. A capacitor from vcm to vss cut the phase margin to 34 deg
+at ff_cold.
+
+Split sources at their knee at a crossing
+-----------------------------------------
+
+The first crossing runs, with the core extracted, missed two rows at ss with
+bcs passives, 1.08 V and 120 C. The latch bench read 82 mV against its 50 mV
+limit, and the low-frequency loop gain read -9.1 dB. vcmref is a replica of
+the pair over an rppd resistor that stands for the split sources' headroom,
+and at bcs that resistor is low. The drains then sat at 0.70 V, and the split
+sources kept 0.233 V against a saturation voltage of 0.232 V. A 60 mV gate
+offset pushed one of them into triode. The resistor is now 50 um long (26 kohm
+at typical, was 22 kohm), which lifts the drains by about 45 mV at every
+corner. With the core extracted, the same crossing then read 28 mV and
+-13.0 dB, and at the four corners the low-frequency loop gain gained about
+0.5 dB, the zero-phase gain lost up to 0.2 dB (7.57 dB at ss_hot) and the
+spur at ss_hot improved to -58.3 dBc, because the buffer's tail gained
+headroom as well. These figures come from ``signoff sim`` of copies of the
+design with the crossing corners added.
+
 Recorded runs
 =============
+
+Each record below comes from a make target run once on the final design, with
+the core extracted unless the record says otherwise. The figures at the
+bench's own step are from the last ``.ci/run`` on a clean clone.
 
 Half-step runs
 --------------
 
-Each transient bench was run again at tt with half its time step by
-``make halfstep``, on the schematic. The trapezoidal rule lowers the resonance
-by (w h)^2/12, 27 ppm (0.003 of the band) at the steady bench's 7 ps, so the
-steady bench was moved from 10 ps to 7 ps after the first half-step run moved
-its band by 0.0044, more than a tenth of its 0.033 margin.
+``make halfstep`` runs steady, ramp and ripple at tt with half their time
+step, in the settling runs too, and ``make halfstep HALF_CORNERS=ss_hot
+HALF_RUN=ripple`` runs the ripple bench at ss_hot, where the spur is worst.
+The trapezoidal rule lowers the resonance by (w h)^2/12, 27 ppm (0.003 of the
+band) at the steady bench's 7 ps.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Corner
      - Step
      - Figure at the step
      - Figure at half the step
      - Tenth of the margin
    * - ``steady.band``
+     - tt
      - 7 ps
-     - 0.9666
-     - 0.9688
-     - 0.0033
+     - 0.9581
+     - 0.9603
+     - 0.0042
    * - ``steady.pout_dbm``
+     - tt
      - 7 ps
-     - -16.99
-     - -16.99
-     - 0.30
+     - -16.80
+     - -16.80
+     - 0.32
    * - ``steady.idd_ma``
+     - tt
      - 7 ps
-     - 1.2520
-     - 1.2522
-     - 0.015
+     - 1.3034
+     - 1.3034
+     - 0.010
    * - ``ramp.growth``
+     - tt
      - 40 ps
-     - 6790
-     - 10200
+     - 6716
+     - 9863
      - a factor of 1.9
    * - ``ripple.spur_dbc``
+     - tt
      - 40 ps
-     - -60.65
-     - -61.23
-     - 1.07
+     - -64.26
+     - -64.18
+     - 1.43
+   * - ``ripple.spur_dbc``
+     - ss_hot
+     - 40 ps
+     - -58.23
+     - -58.78
+     - 0.82
 
-The figures at the step come from the last full sign-off run and those at half
-the step from ``make halfstep``, both on the same design. The spur was also run
-at half the step at ss_hot, where its margin is smallest. It read -50.26 dBc
-against -50.14 dBc, a change of 0.12 dB against a margin of 0.14 dB, so at
-ss_hot the spur row is met only by about the integration error.
+The run at half the step for the ripple bench at tt comes from ``make
+halfstep`` on a snapshot of the same commit, since the run in the main tree was
+stopped before its end. Every change is under a tenth of its margin. The
+growth margin is taken on a log scale, since growth is a ratio of amplitudes,
+and a tenth of it is a tenth of its decades.
 
-The growth margin is taken on a log scale, since growth is a ratio of
-amplitudes: 6790 against 10 is a factor of 680, and a tenth of that in decades
-is a factor of 1.9.
+``steady.band`` at tt agrees with ``loop.zp_band`` at tt within 0.011 (0.958
+against 0.969), against the 0.02 that the plan allows. The gap grew from
+0.005 in the first cut, when the steady window still read a growing envelope.
 
-``steady.band`` at tt agrees with ``loop.zp_band`` at tt within 0.005
-(0.9666 against 0.9718), against the 0.02 that the plan allows.
+Supply spur on the schematic and at other ripple frequencies
+-------------------------------------------------------------
+
+The ripple bench on the schematic alone (``signoff sim`` with
+``--schematic``), at the four corners, reads as follows, against -50 dBc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spur, schematic
+     - Common-mode ripple, schematic
+     - Spur, core extracted
+   * - tt
+     - -63.5 dBc
+     - 2.2 mV
+     - -64.3 dBc
+   * - ss_hot
+     - -57.4 dBc
+     - 8.2 mV
+     - -58.2 dBc
+   * - ss_cold
+     - -58.1 dBc
+     - 9.7 mV
+     - -58.5 dBc
+   * - ff_cold
+     - -66.7 dBc
+     - 0.8 mV
+     - -66.6 dBc
+
+The margin on the schematic is at least 7.4 dB, at ss_hot. On the schematic
+a ripple run took 2 to 3 minutes, against 10 to 12 minutes with the core
+extracted in the last ``.ci/run``, so most of the transient run time now comes
+from the extracted core's parasitic capacitors.
+
+``make ripple-frequencies`` runs the ripple bench at ss_hot with 3 MHz and
+30 MHz of 20 mV ripple in place of 10 MHz. At 3 MHz the spur reads -66.7 dBc
+with 6.7 mV of common-mode ripple on the drains. At 30 MHz it reads -51.6 dBc
+with 17.4 mV, since the common-mode loop has little gain left there. The first
+cut read -50.5 and -51.5 dBc. The specification holds the spur at 10 MHz
+alone, so the 30 MHz figure is recorded and gates nothing.
+
+Large-signal pushing
+--------------------
+
+``make pushing`` runs the steady bench at 1.08 and 1.32 V at each corner, at
+its 7 ps step and at 3.5 ps, and prints the frequency change that a reader of
+the temperature sees. The zero-phase pushing of the loop bench, the
+specification's figure, is given beside it from the last ``.ci/run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f at 1.08 V, 7 ps
+     - Large-signal pushing, 7 ps
+     - Large-signal pushing, 3.5 ps
+     - Zero-phase pushing
+   * - tt
+     - 407.4441 MHz
+     - -7.84 ppm
+     - -7.84 ppm
+     - 0.50 ppm
+   * - ss_hot
+     - 404.5677 MHz
+     - -6.24 ppm
+     - -6.23 ppm
+     - 0.93 ppm
+   * - ss_cold
+     - 409.3964 MHz
+     - -9.46 ppm
+     - -9.47 ppm
+     - 4.44 ppm
+   * - ff_cold
+     - 409.4149 MHz
+     - -7.12 ppm
+     - -7.13 ppm
+     - 0.64 ppm
+
+The oscillation that a reader sees falls by 6 to 9.5 ppm from 1.08 to 1.32 V,
+more than the zero-phase frequency moves and more than the 2.3 and 3.6 ppm
+that the first cut read at tt and ss_cold. The motional amplitude rises by
+about 40% across the range (from 26 to 36 V at ss_cold), which points to
+amplitude-dependent capacitance on xp and xn that the small-signal loop does
+not see, and no run has yet separated that cause. Halving the step moved the
+figure by at most 0.01 ppm. The steady envelope still grows by about 0.01 per
+us in these runs, a quarter of the settled limit. On the schematic alone, the
+same target read -6.5, -4.6, -8.2 and -6.3 ppm at tt, ss_hot, ss_cold and
+ff_cold, from a snapshot of the same commit. The specification's row holds
+the zero-phase figure, which stays the row's figure.
+
+Crossings
+---------
+
+``make crossings`` runs the loop, cmfb, latch and steady benches once at six
+crossings of the specification's ranges, listed in benches/crossings.toml.
+The first run, before the vcmref offset was raised, missed the latch row
+(82 mV) and the low-frequency loop gain row (-9.1 dB) at ss with bcs passives
+and 120 C, and is described above. The run of the final design reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Loop gain dc to 40 MHz, dB
+     - Zero-phase gain, dB
+     - Zero-phase band
+     - Pushing, ppm
+     - CMFB phase margin, deg
+     - Latch drain offset, mV
+     - Steady band
+     - Output power, dBm
+     - Supply current, mA
+   * - ff, 1.08 V, 120 C, bcs
+     - -13.9
+     - 6.44
+     - 0.972
+     - 2.7
+     - 81
+     - 20.1
+     - 0.960
+     - -17.4
+     - 1.26
+   * - ss, 1.32 V, -40 C, wcs
+     - -11.6
+     - 9.31
+     - 0.966
+     - 4.4
+     - 71
+     - 22.4
+     - 0.956
+     - -16.3
+     - 1.35
+   * - ss, 1.08 V, -40 C, bcs
+     - -13.0
+     - 7.71
+     - 0.976
+     - 2.9
+     - 76
+     - 18.2
+     - 0.963
+     - -16.9
+     - 1.27
+   * - ss, 1.08 V, 120 C, bcs
+     - -13.0
+     - 6.74
+     - 0.972
+     - 2.4
+     - 86
+     - 27.6
+     - 0.962
+     - -17.6
+     - 1.23
+   * - ff, 1.32 V, -40 C, wcs
+     - -11.6
+     - 8.94
+     - 0.966
+     - 1.5
+     - 68
+     - 22.6
+     - 0.954
+     - -16.3
+     - 1.37
+   * - ff, 1.32 V, 120 C, wcs
+     - -13.9
+     - 7.57
+     - 0.964
+     - 1.6
+     - 81
+     - 16.1
+     - 0.953
+     - -16.9
+     - 1.31
+
+Every figure with a row meets it, so no crossing is kept as a row or listed as
+pending. The thinnest margin is the zero-phase gain at ff, 1.08 V and 120 C,
+6.44 dB against 6 dB, which no locked corner reaches. The run
+is ``make crossings``, and benches/crossings.py prints the same figures with
+signoff's verdicts as build/crossings/run/table.md.
+

@@ -8,7 +8,10 @@ R1 to R8 come from that review. R9 and R10 came from a second reading of the
 plan, with nothing simulated, and were checked against the first cut. R11 to R14
 record architecture changes made while the first cut was simulated. They were
 not given to independent reviewers, so they stand here with the simulation that
-shows each case.
+shows each case. R15 to R18 come from a review of the first cut, read as
+netlists and waveforms at the four corners. R19 and R20 record changes made
+while those findings were mended and the crossings were run, again with the
+simulation that shows each case.
 
 .. list-table::
    :header-rows: 1
@@ -135,3 +138,61 @@ shows each case.
        filter capacitors on every bias node, and a buffer tail at l = 2 um
        with its own gate filter.
      - ripple bench (``supply_spur``, ``cm_ripple_mv``)
+   * - R15
+     - With the 20 uA reference removed, the steady bench at tt read band 0.954
+       with 0.14 V of swing, so the function rows were met by a circuit that
+       sustained nothing. The preset resonator rings at its own frequency for
+       microseconds.
+     - false verdict on the function rows
+     - The steady and ripple measurements fail when the carrier's envelope
+       decays or grows faster than a tenth of Rm/(2 Lm), 0.043 per us, the
+       rate at which the unloaded resonator rings down.
+     - ``tests/test_waveform.py`` (a ring-down at 2.33 us, rates either side of
+       the limit, a growing carrier, a settled one), and the planted fault
+       ``tests/faults/gate_straps_swapped.patch``, caught by ``function``
+   * - R16
+     - The steady window opened while the envelope still grew from a preset of
+       13 V, about 40% of the settled motional amplitude, and the frequency
+       read 20 to 30 ppm away from its settled value.
+     - band, output power and supply current read off the operating point
+     - The steady and ripple benches first settle at 40 ps, measure the
+       motional amplitude and start the measuring run from it.
+     - R15's check at every corner (``envelope_rate_per_us``)
+   * - R17
+     - The supply spur at ss_hot was met by 0.14 dB, and a half-step run moved
+       it by 0.12 dB. The drains carried 14 mV of common-mode ripple, because
+       the OTA input on its mirror side ran in triode at ss_hot and the
+       common-mode loop had little gain at 10 MHz.
+     - blocks the supply spur row on the extraction
+     - A 24 um OTA mirror, a 60 uA OTA tail, a second filter on vcas, and a
+       cascoded fixed-load sink with 2 pF on pfix, which keeps the phase
+       margin (R19).
+     - ripple bench (``supply_spur``, ``cm_ripple_mv``) at every corner, the
+       half-step run at ss_hot and the 3 and 30 MHz records in the design
+       notes
+   * - R18
+     - No fault found. The oscillation that a reader sees could push more than
+       the small-signal loop, through amplitude-dependent capacitance, and a
+       40 ps transient cannot measure it.
+     - none for the rows, a figure the datasheet needs
+     - Large-signal pushing is recorded from settled steady runs at 1.08 and
+       1.32 V at each corner, at the steady bench's 7 ps step and at half of
+       it. No frequency difference is taken from a 40 ps run.
+     - ``make pushing``, recorded in the design notes
+   * - R19
+     - Doubling the OTA tail for R17 cut the common-mode phase margin at
+       ff_cold from 70 to 53 deg, because the fixed loads' gate pfix, held only
+       by its diode, forms a pole inside the common-mode loop.
+     - costs the CMFB stability margin
+     - A cascode on the sink under the fixed-load diode, gated from vcm, and
+       2 pF from pfix to vdd.
+     - cmfb bench (``cmfb_stability``) at every corner
+   * - R20
+     - At ss with bcs passives and 120 C, the 22 kohm rppd that sets vcmref
+       above the pair replica falls, the split sources keep 1 mV above their
+       saturation voltage, and the latch bench read 82 mV with the low-frequency
+       loop gain at -9.1 dB.
+     - misses ``latch_free`` and ``lf_loop_gain`` at a crossing
+     - The replica's resistor is raised to about 26 kohm, which lifts the drains
+       by about 45 mV at every corner.
+     - ``make crossings`` (loop and latch at ss_bcs_hot and ff_hot_low_supply)

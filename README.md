@@ -28,82 +28,134 @@ Sensor Powered by Vibration Energy Harvesting", Section IV.A.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| flosonic_bias | Reference diode with an rhigh ripple filter to nbias, PMOS reference, pair replica for vcmref, cascode bias | vdd vss iref nbias vcmref vcas |
-| flosonic_core | Cross-coupled pair M1 and M2 at 300 uA each, split sources, Chp of 1.8 pF, loads split into a fixed part and a part on pgate, 2.5 kohm rppd sense resistors, CL trim capacitor | vdd vss xp xn ga gb nbias pgate vcm |
-| flosonic_cmfb | Five-transistor OTA comparing vcm with vcmref, Miller-compensated onto vcm | vdd vss vcm vcmref nbias pgate |
+| flosonic_bias | Reference diode with an rhigh ripple filter to nbias, PMOS reference, pair replica over 26 kohm for vcmref, cascode bias with a second filter | vdd vss iref nbias vcmref vcas |
+| flosonic_core | Cross-coupled pair M1 and M2 at 300 uA each, split sources, Chp of 1.8 pF, loads split into a fixed part and a part on pgate, cascoded fixed-load bias with 2 pF, 2.5 kohm rppd sense resistors, CL trim capacitor. Drawn | vdd vss xp xn ga gb nbias pgate vcm |
+| flosonic_cmfb | Five-transistor OTA at 60 uA comparing vcm with vcmref, Miller-compensated onto vcm | vdd vss vcm vcmref nbias pgate |
 | flosonic_buffer | Source-coupled NMOS pair with its own tail and cascodes, one cascode drain on rfout | vdd vss xp xn nbias vcas rfout |
 | flosonic_open | The four blocks with the probe points ga, gb and pgate_ota left open | vdd vss iref xp xn ga gb pgate_ota pgate rfout |
 | flosonic | The delivered macro, flosonic_open with ga on xn, gb on xp and pgate_ota on pgate | vdd vss iref xp xn rfout |
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/flosonic.toml`, made by
-`.ci/run` on a clean clone on 2026-12-22, on the schematic with estimated wire
-loads. No cell is drawn yet, so no figure is from an extracted layout. The worst
-case is over the four corners (tt, ss_hot, ss_cold, ff_cold) or over 20
-fixed-seed mismatch samples at three sigma.
+Every figure below comes from one `.ci/run` on a clean clone on 2026-12-22,
+which runs `signoff run` on signoff/flosonic.toml and on
+signoff/flosonic_core.toml. The core is drawn, and every bench simulates its
+layout as extracted by Magic (capacitance only). The bias, the OTA, the buffer
+and the wiring between the blocks are still their schematics with estimated
+wire loads. The worst case is over the four corners (tt, ss_hot, ss_cold,
+ff_cold) or over 20 fixed-seed mismatch samples at three sigma, and the margin
+is the worst case's distance from the limit.
 
-| Row | Limit | tt | Worst | Where | Status |
-|---|---|---|---|---|---|
-| Steady oscillation inside the band | 0 to 1 | 0.967 | 0.962 to 0.970 | all corners | met |
-| Loop gain from dc to 40 MHz | at most -10 dB | -12.4 dB | -11.9 dB | ff_cold | met |
-| Loop gain at the zero-phase frequency | at least 6 dB | 7.8 dB | 7.6 dB | ss_hot | met |
-| Zero-phase frequency in the band | 0 to 1 | 0.972 | 0.977 | ff_cold | met |
-| Pushing, 1.08 to 1.32 V | at most 40 ppm | 1.2 ppm | 3.4 ppm | ss_cold | met, and the 15 ppm stretch row too |
-| Envelope growth within 10 us of a supply ramp | at least 10x | 6800x | 5800x | ss_hot | met |
-| Spur at carrier +-10 MHz, 20 mV ripple at 10 MHz | at most -50 dBc | -60.6 dBc | -50.1 dBc | ss_hot | met, 0.14 dB of margin |
-| Output power into 50 ohm | at least -20 dBm | -17.0 dBm | -17.8 dBm | ss_hot | met |
-| Supply current, tt only | at most 1.4 mA | 1.25 mA | | tt | met |
-| CMFB phase margin | at least 45 deg | 84 deg | 70 deg | ff_cold | met |
-| Loop gain dc to 40 MHz, mismatch | at most -10 dB | | -11.2 dB | ss_cold | met |
-| Zero-phase gain, mismatch | at least 6 dB | | 7.8 dB | tt | met |
-| Pushing, mismatch | at most 40 ppm | | 6.8 ppm | ss_cold | met |
-| Model against the zero-phase frequency | at most 10 ppm | | | | not built, pending |
-| Drain offset after a latch attempt (own row) | at most 50 mV | 20.8 mV | 21.5 mV | ff_cold | met |
+| Row | Limit | tt | Worst | Where | Margin | Status |
+|---|---|---|---|---|---|---|
+| Steady oscillation inside the band, tt | 0 to 1 | 0.958 | 0.958 | tt | 0.042 | met |
+| Steady oscillation inside the band | 0 to 1 | 0.958 | 0.961 | ff_cold | 0.039 | met |
+| Loop gain from dc to 40 MHz | at most -10 dB | -13.1 dB | -12.4 dB | ff_cold | 2.4 dB | met |
+| Loop gain at the zero-phase frequency | at least 6 dB | 7.9 dB | 7.6 dB | ss_hot | 1.6 dB | met |
+| Zero-phase frequency in the band | 0 to 1 | 0.969 | 0.975 | ff_cold | 0.025 | met |
+| Pushing, 1.08 to 1.32 V | at most 40 ppm | 0.5 ppm | 4.4 ppm | ss_cold | 35.6 ppm | met, and the 15 ppm stretch row |
+| Envelope growth within 10 us of a supply ramp | at least 10x | 6700x | 5700x | ss_hot | a factor of 570 | met |
+| Spur at carrier +-10 MHz, 20 mV ripple at 10 MHz | at most -50 dBc | -64.3 dBc | -58.2 dBc | ss_hot | 8.2 dB | met |
+| Output power into 50 ohm | at least -20 dBm | -16.8 dBm | -17.5 dBm | ss_hot | 2.5 dB | met |
+| Supply current, tt only | at most 1.4 mA | 1.30 mA | 1.30 mA | tt | 0.10 mA | met |
+| CMFB phase margin | at least 45 deg | 76 deg | 66 deg | ff_cold | 21 deg | met |
+| Loop gain dc to 40 MHz, mismatch | at most -10 dB | -12.6 dB | -12.1 dB | ss_cold | 2.1 dB | met |
+| Zero-phase gain, mismatch | at least 6 dB | 7.8 dB | 7.8 dB | tt | 1.8 dB | met |
+| Pushing, mismatch | at most 40 ppm | 1.1 ppm | 7.1 ppm | ss_cold | 32.9 ppm | met |
+| Model against the zero-phase frequency | at most 10 ppm | | | | | not built, pending |
+| Drain offset after a latch attempt (own row) | at most 50 mV | 18.1 mV | 19.9 mV | ff_cold | 30.1 mV | met |
+| Core's differential conductance in the band (own row, core alone) | at most -0.8 mS | -1.48 mS | -1.43 mS | ff_cold | 0.63 mS | met |
 
-The last row is the project's own. The latch bench ramps the supply with a
-60 mV gate offset of either sign, which offsets the drains by more than three
-sigma of the loop bench's 20 mismatch samples (17 mV at tt), and releases a
-0.5 V kick of either sign. A pair that found a second dc state would hold
-hundreds of millivolts there.
+The last two rows are the project's own. The latch bench ramps the supply with
+a 60 mV gate offset of either sign, which offsets the drains by more than three
+sigma of the loop bench's 20 mismatch samples, and releases a 0.5 V kick of
+either sign. A pair that found a second dc state would hold hundreds of
+millivolts there. The core's row comes from signoff/flosonic_core.toml, which
+also holds the core to zero DRC errors and an LVS match. Its bench drives the
+extracted core alone, biased by the bias and OTA schematics and loaded by the
+buffer and the L-match, and reads the admittance across xp and xn from 400 to
+410.5 MHz. At least 0.8 mS is twice the conductance of the resonator's 2.5
+kohm at the top of the band, the 6 dB of the zero-phase gain row. The drawn
+core measures 37.7 um by 89.4 um.
 
-The whole of `.ci/run` took 6 minutes on eight cores. Each transient run takes
-one core. At tt the steady run took 2.6 minutes, the ramp 4.4 minutes and the
-ripple 3.2 minutes, and no run at any corner took longer than the ramp at tt.
+The supply spur on the schematic alone, with the core not extracted, is
+given in the design notes with the run that made it.
+
+The pushing row holds the zero-phase frequency of the small-signal loop. The
+oscillation that a reader of the temperature sees moves more. Settled steady
+runs at 1.08 and 1.32 V (`make pushing`, core extracted, 7 ps and 3.5 ps steps)
+read -7.8 ppm at tt, -6.2 ppm at ss_hot, -9.5 ppm at ss_cold and -7.1 ppm at
+ff_cold, beside the 0.5 to 4.4 ppm of the table.
+
+Two planted faults show that the configurations catch a designer's slip. The
+first, tests/faults/gate_straps_swapped.patch, swaps the two gate straps of
+flosonic, so that each pair device is a diode on its own drain and nothing
+sustains the resonator. The steady measurement then finds no settled carrier
+and the function row gets no value. A whole run counts a missing value as an
+error rather than a missed row, so the fault runs the steady bench at tt
+through `signoff sim` and reads the function row's verdict. The second,
+tests/faults/core_layout_drain_typo.patch, is a typo in the core's layout
+script that puts two fingers of M2 on xp, and LVS catches it.
+
+The whole of `.ci/run` took 40 minutes on eight cores, and other runs shared
+the machine during its last 18 minutes. The macro's rows took 22 minutes, the
+planted circuit fault 17 minutes, since it runs the steady bench at tt on a
+clean copy and on the patched one, and the core's configuration 15 seconds.
+Each transient run takes one core. With eight running at once a steady run
+took 10.5 to 11.6 minutes, a ramp 9.5 to 10 minutes and a ripple run 10 to 12
+minutes. The steady and ripple runs therefore exceed the 10 minutes a run that
+the architecture allows. The same ripple run on the schematic took 2 to 3
+minutes, so the extracted core's parasitic capacitors, together with the 4 us
+settling run, set the run time.
 
 Everything not met or not built is listed in `signoff/pending`, which includes
-the model, the layout of every cell, the planted faults, the datasheet and the
-capless regulator. Three tests of the resonator part are kept as known misses
+the model, the layout of the bias, the OTA, the buffer and the top level, the
+planted fault that moves a model figure, the datasheet and the capless
+regulator. Three tests of the resonator part are kept as known misses
 (`xfail`). They compare the resonator's zero-phase crossings with the lossless
 resonances tabled in the Resonator section of the Flosonic architecture, from
 which the crossings sit 3.05 ppm inside, and a second test that allows for that
 shift passes.
 
+The large-signal pushing, the crossing runs and the half-step runs are
+recorded in the design notes.
+
 ## Getting started
 
-Two commands set up a fresh machine and use it. They need ngspice, the IHP
-SG13G2 PDK under `$PDK_ROOT` and `signoff` on the path. `make setup`, which both
-run first, installs the Python packages.
+Two commands set up a fresh machine and use it. They need ngspice, KLayout's
+Python module (`$PYTHON_EXE`, else `python3`), Magic, Netgen, the IHP SG13G2 PDK
+under `$PDK_ROOT` and `signoff` on the path. `make setup`, which both run
+first, installs the Python packages, and the KLayout module where it is
+missing.
 
 ```
 make demo     # the macro at tt from a supply ramp: prints f_hz, pout_dbm and idd_ma
-make check    # unit tests, then signoff run on signoff/flosonic.toml
+make check    # unit tests, the core's layout, then signoff run on both configurations
 ```
 
-`make demo` takes about eight minutes on one core. It starts the resonator at
-half its steady amplitude, ramps the supply over 1 us and measures from 3.5 to
+`make demo` takes about eight minutes on one core. It starts the resonator
+near its settled amplitude, ramps the supply over 1 us and measures from 3.5 to
 4 us, while the bias is still settling (see the design notes on the supply
-current after a ramp). `make check` takes about seven minutes on eight cores.
-`.ci/run` installs the system packages that are missing and then runs
-`make check`. While designing, `make corners BENCH=loop` runs one bench at the
-four corners, and `make halfstep` repeats the transient benches at tt with half
-their time step.
+current after a ramp). `.ci/run` installs the system packages that are
+missing and then runs `make check`. `make layout` writes the core's GDS to
+build/gds from layout/flosonic_core.py.
+
+While designing, `make corners BENCH=loop` runs one bench at the four corners.
+Four records are too long for CI and are kept in the design notes:
+
+| Target | Runs |
+|---|---|
+| `make halfstep` | steady, ramp and ripple at tt with half their time step |
+| `make pushing` | settled steady runs at 1.08 and 1.32 V at the four corners, at the steady step and at half of it |
+| `make crossings` | loop, cmfb, latch and steady at six crossings of process, supply, temperature and passives |
+| `make ripple-frequencies` | the ripple bench at 3 and 30 MHz of ripple at ss_hot |
 
 `signoff` is the project's sign-off tool and must be installed. It runs the
 benches at the four corners and the mismatch samples, and holds each figure to
-the specification. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, which `make check` prints before the run.
+the specification. For the drawn core it also runs DRC, LVS and extraction.
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which `make check` prints before the runs.
 
 ## Design
 
@@ -117,19 +169,40 @@ Six of the nine fingers of each PMOS load are biased from a fixed replica and
 carry 75% of the source current. The OTA drives the other three. The loads can
 therefore never fall to the half current that a latched pair needs, which
 removes the core's second dc state, and the common-mode loop keeps enough gain
-to hold the drains without a large compensation capacitor. The OTA is
-Miller-compensated from pgate onto vcm, with the 2.5 kohm rppd sense resistors
-as the nulling resistor.
+to hold the drains without a large compensation capacitor. The OTA runs at
+60 uA with a wide PMOS mirror, so that its input stays saturated at 120 C, and
+it is Miller-compensated from pgate onto vcm, with the 2.5 kohm rppd sense
+resistors as the nulling resistor. The fixed loads' gate pfix is held by a
+cascoded sink and 2 pF to vdd, which keeps it out of the common-mode loop and
+makes it follow the supply ripple. The drains then carry 8 mV of 10 MHz
+common-mode ripple at ss_hot for 20 mV on the supply, against 14 mV in the
+first cut.
 
 The buffer is a source-coupled pair with its own tail and cascodes, so the
 drains' common-mode ripple does not reach the output as a single-ended device
-would pass it. nbias reaches every current source through a 114 kHz rhigh and
-MIM filter, because the reference returns to the rippled supply, and the
-buffer tail, whose current sets the output amplitude, has a second filter.
+would pass it. It still turns that ripple into the supply spur, which is why
+the common-mode loop is sized for 10 MHz. nbias reaches every current source
+through a 114 kHz rhigh and MIM filter, because the reference returns to the
+rippled supply. The buffer tail, whose current sets the output amplitude, and
+the cascode bias vcas each have a second filter.
+
+The common-mode reference vcmref is a replica of the pair over 26 kohm of
+rppd, which gives the split sources 0.26 V. At ss with bcs resistors and
+120 C, 22 kohm left them at their saturation voltage.
 
 Every MOS takes its junction areas and perimeters from the kit's subcircuit,
-which computes them from w and ng when none are given, and the long nets carry
-the kit's cparasitic as an estimate of their wiring until the cells are drawn.
+which computes them from w and ng when none are given. The core is drawn, and
+every bench simulates its extraction by Magic. The bias, the OTA, the buffer
+and the wiring between the blocks are still schematic, and flosonic_open's
+long nets carry the kit's cparasitic as an estimate of their wiring.
+
+The core's layout is one KLayout script, layout/flosonic_core.py, which places
+the kit's PCells and draws the wiring for this cell alone. The pair is a row
+of islands in the pattern A BB AA BB AA BB A with a dummy at each end, and the
+split sources are four rows of interdigitated fingers in common centroid with
+dummy fingers. Chp, Cl and Cpf are MIM capacitors stacked over the devices.
+The loads and the sense resistors are mirrored about the cell's axis, and xp
+and xn run as a symmetric pair of Metal3 columns.
 
 The review of the plan, with the test that covers each finding, is in
 doc/design_review.rst. Each design failure met so far, with its cause and fix,
@@ -140,8 +213,9 @@ is in doc/design_notes.rst.
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit for each cell, with the reason for each size beside the device |
-| benches | Plain ngspice decks, one for each bench, and the off-chip bench parts in benches/parts |
+| benches | Plain ngspice decks, one for each bench, the off-chip bench parts in benches/parts, and the crossing corners with their table script |
 | flosonic | Measurements in Python (numpy and scipy), and the resonator definition that generates benches/parts/saw_bvd.spice |
-| signoff | The configuration, the locked limits and the pending list |
-| tests | Unit tests of the measurements and of the bench parts |
+| layout | One KLayout Python script for each drawn cell, from the kit's PCells |
+| signoff | The configurations of the macro and of the core, the locked limits and the pending list |
+| tests | Unit tests of the measurements and of the bench parts, test cases, and the planted faults in tests/faults |
 | doc | Design review, design notes |
