@@ -1,6 +1,6 @@
 .subckt flosonic_cmfb vdd vss vcm vcmref nbias pgate
 
-* ota, 60 uA tail for 12 dB of loop gain at 10 MHz, where the supply ripple sits
+* ota, 60 uA tail for loop gain at 10 MHz, where the supply ripple sits
 * l=2u inputs lower the tail node, so the output device stays saturated at ss_cold
 XMt tail nbias vss vss sg13_lv_nmos w=28.8u l=2u ng=6
 XMa mirror vcm tail vss sg13_lv_nmos w=6u l=2u ng=1
@@ -12,7 +12,7 @@ XMb pgate vcmref tail vss sg13_lv_nmos w=6u l=2u ng=1
 XMm1 mirror mirror vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 XMm2 pgate mirror vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 
-* miller compensation onto the drains' common mode, 0.5 pF for 53 degrees at ff_cold
+* miller compensation onto the drains' common mode, 0.5 pF for 66 degrees at ff_cold
 * the sense resistors in series act as its nulling resistor
 XCc pgate vcm cap_cmim w=18.3u l=18.3u
 
