@@ -37,7 +37,8 @@ Sensor Powered by Vibration Energy Harvesting", Section IV.A.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone on 2026-12-22,
+Every figure below comes from `.ci/run` on a clean clone on 2026-12-22 (two
+runs, on the last two design commits, gave the same figures),
 which runs `signoff run` on signoff/flosonic.toml and on
 signoff/flosonic_core.toml. The core is drawn, and every bench simulates its
 layout as extracted by Magic (capacitance only). The bias, the OTA, the buffer
@@ -97,16 +98,15 @@ through `signoff sim` and reads the function row's verdict. The second,
 tests/faults/core_layout_drain_typo.patch, is a typo in the core's layout
 script that puts two fingers of M2 on xp, and LVS catches it.
 
-The whole of `.ci/run` took 40 minutes on eight cores, and other runs shared
-the machine during its last 18 minutes. The macro's rows took 22 minutes, the
-planted circuit fault 17 minutes, since it runs the steady bench at tt on a
-clean copy and on the patched one, and the core's configuration 15 seconds.
-Each transient run takes one core. With eight running at once a steady run
-took 10.5 to 11.6 minutes, a ramp 9.5 to 10 minutes and a ripple run 10 to 12
-minutes. The steady and ripple runs therefore exceed the 10 minutes a run that
-the architecture allows. The same ripple run on the schematic took 2 to 3
-minutes, so the extracted core's parasitic capacitors, together with the 4 us
-settling run, set the run time.
+The whole of `.ci/run` on a clean clone of the final commit took 32 minutes on
+eight cores with nothing else running: 18 minutes for the macro's rows, 14 for
+the planted circuit fault, which runs the steady bench at tt on a clean copy
+and on the patched one, and 15 seconds for the core's configuration. Each
+transient run takes one core. With eight running at once a steady run took 8.0
+to 8.5 minutes, a ramp 7.1 to 7.6 minutes and a ripple run 8.2 to 9.8
+minutes, inside the 10 minutes a run that the architecture allows. The same
+ripple run on the schematic took 2 to 3 minutes, so the extracted core's
+parasitic capacitors, together with the 4 us settling run, set the run time.
 
 Everything not met or not built is listed in `signoff/pending`, which includes
 the model, the layout of the bias, the OTA, the buffer and the top level, the
