@@ -98,7 +98,7 @@ through `signoff sim` and reads the function row's verdict. The second,
 tests/faults/core_layout_drain_typo.patch, is a typo in the core's layout
 script that puts two fingers of M2 on xp, and LVS catches it.
 
-The whole of `.ci/run` on a clean clone of the final commit took 32 minutes on
+The last `.ci/run` on a clean clone took 32 minutes on
 eight cores with nothing else running: 18 minutes for the macro's rows, 14 for
 the planted circuit fault, which runs the steady bench at tt on a clean copy
 and on the patched one, and 15 seconds for the core's configuration. Each
