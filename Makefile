@@ -123,8 +123,8 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 .PHONY: layout
 layout: build/gds/flosonic_core.gds
 
-build/gds/flosonic_core.gds: layout/flosonic_core.py
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/flosonic_core.py
+build/gds/%.gds: layout/%.py layout/parts.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/$*.py
 
 # the ripple bench at 3 and 30 MHz of supply ripple at ss_hot, to record in the design notes
 RIPPLE_FREQ = build/ripple_frequencies

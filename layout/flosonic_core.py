@@ -1,15 +1,4 @@
-import os
-import sys
-from pathlib import Path
-
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
-os.environ.setdefault("KLAYOUT_PATH", str(KIT))
-sys.path[:0] = [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
-
-import pya
-import sg13g2_pycell_lib
-
-OUTPUT = Path(__file__).resolve().parent.parent / "build/gds/flosonic_core.gds"
+import parts
 
 # device sizes, as in the schematic (finger width and length in um)
 PAIR_FINGER, PAIR_L = 6.0, 0.13
@@ -34,133 +23,10 @@ PAIR_ISLANDS = ["d", "a", "bb", "aa", "bb", "aa", "bb", "a", "d"]
 # split source rows from the bottom, each with a dummy finger at either end; rows 2 and 3 swap the sides
 SOURCE_ROWS = ["abbaab", "baabba", "baabba", "abbaab"]
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-
-# cut between each metal and the next: layer, size, space, enclosure below, enclosure above
-CUTS = {
-    "Metal1": ("Via1", 0.19, 0.29, 0.05, 0.05),
-    "Metal2": ("Via2", 0.19, 0.29, 0.05, 0.05),
-    "Metal3": ("Via3", 0.19, 0.29, 0.05, 0.05),
-    "Metal4": ("Via4", 0.19, 0.29, 0.05, 0.05),
-    "Metal5": ("TopVia1", 0.42, 0.42, 0.1, 0.42),
-}
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-top = layout.create_cell("flosonic_core")
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[layer])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(layer, text, x, y):
-    number, _ = LAYERS[layer]
-    top.shapes(layout.layer(number, 25)).insert(pya.DText(text, x, y))
-
-
-def cuts(layer, size, space, x1, y1, x2, y2):
-    """Centred array of square cuts inside the box."""
-    columns = max(1, int((x2 - x1 + space) // (size + space) + 1e-9))
-    rows = max(1, int((y2 - y1 + space) // (size + space) + 1e-9))
-    x0 = (x1 + x2 - columns * size - (columns - 1) * space) / 2
-    y0 = (y1 + y2 - rows * size - (rows - 1) * space) / 2
-    for column in range(columns):
-        for row in range(rows):
-            x, y = round(x0 + column * (size + space), 3), round(y0 + row * (size + space), 3)
-            rect(layer, x, y, x + size, y + size)
-
-
-def stack(lower, upper, x1, y1, x2, y2):
-    """Metal on every level from lower to upper over the box, joined by cuts."""
-    levels = METALS[METALS.index(lower):METALS.index(upper) + 1]
-    for metal in levels:
-        rect(metal, x1, y1, x2, y2)
-    for metal in levels[:-1]:
-        layer, size, space, below, above = CUTS[metal]
-        margin = max(below, above)
-        cuts(layer, size, space, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
-
-
-def via(lower, upper, x, y, width=0.4, height=0.4):
-    stack(lower, upper, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def poly_bar(x1, y1, x2, y2):
-    """Poly strap with a row of contacts and Metal1 over them."""
-    rect("GatPoly", x1, y1, x2, y2)
-    cuts("Cont", 0.16, 0.2, x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
-    rect("Metal1", x1 + 0.02, y1 + 0.05, x2 - 0.02, y2 - 0.05)
-
-
-class Mos:
-    """A placed multi-finger PCell; columns and fingers are counted as the PCell draws them."""
-
-    def __init__(self, kind, finger, length, fingers, x, y, mirror=False):
-        self.pitch = length + 0.38
-        self.length, self.fingers = length, fingers
-        self.width = 0.3 + fingers * self.pitch
-        self.x, self.mirror = x, mirror
-        params = {"w": f"{round(finger * fingers, 3)}u", "l": f"{length}u", "ng": str(fingers)}
-        cell = layout.create_cell(kind, "SG13_dev", params)
-        if mirror:
-            place = pya.DTrans(pya.DTrans.M90, pya.DVector(x + self.width, y))
-        else:
-            place = pya.DTrans(pya.DVector(x, y))
-        top.insert(pya.DCellInstArray(cell.cell_index(), place))
-
-    def _x(self, local):
-        return self.x + self.width - local if self.mirror else self.x + local
-
-    def column(self, k):
-        """Centre of diffusion column k."""
-        return round(self._x(0.15 + k * self.pitch), 3)
-
-    def gate(self, j):
-        """Left and right edges of finger j, from 1."""
-        a, b = self._x(0.34 + (j - 1) * self.pitch), self._x(0.34 + (j - 1) * self.pitch + self.length)
-        return round(min(a, b), 3), round(max(a, b), 3)
-
-    def strap(self, k, y1, y2):
-        """Extend column k's Metal1 to y1..y2."""
-        x = self.column(k)
-        rect("Metal1", x - 0.08, y1, x + 0.08, y2)
-
-
-def pcell(name, x, y, **params):
-    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
-    return cell
-
-
-def mim(side, x, y):
-    """cap_cmim with the lower left corner of its MIM at x, y."""
-    pcell("cmim", x, y, w=f"{side}u", l=f"{side}u")
-    return pya.DBox(x, y, x + side, y + side)
-
-
-def top_plate_tab(plate, x, y):
-    """Top plate down to Metal3 at x, y through a TopMetal1 tab and a Metal5 island off the plate."""
-    stack("Metal3", "Metal5", x - 1.1, y - 0.9, x + 1.1, y + 0.9)
-    cuts("TopVia1", 0.42, 0.42, x - 1.0, y - 0.8, x + 1.0, y + 0.8)
-    inner_x = min(max(x, plate.left + 1.0), plate.right - 1.0)
-    inner_y = min(max(y, plate.bottom + 1.0), plate.top - 1.0)
-    rect("TopMetal1", x - 1.1, y - 1.1, x + 1.1, y + 1.1)
-    rect("TopMetal1", min(x, inner_x) - 1.1, min(y, inner_y) - 1.1, max(x, inner_x) + 1.1, max(y, inner_y) + 1.1)
-
-
-def bottom_plate_tab(plate, x, y):
-    """Bottom plate down to Metal3 at x, y."""
-    stack("Metal3", "Metal5", x - 0.6, y - 0.6, x + 0.6, y + 0.6)
-    inner_x = min(max(x, plate.left), plate.right)
-    inner_y = min(max(y, plate.bottom), plate.top)
-    rect("Metal5", min(x, inner_x) - 0.6, min(y, inner_y) - 0.6, max(x, inner_x) + 0.6, max(y, inner_y) + 0.6)
+draw = parts.Drawing("flosonic_core")
+rect, label, cuts, stack, via = draw.rect, draw.label, draw.cuts, draw.stack, draw.via
+poly_bar, pcell, mim = draw.poly_bar, draw.pcell, draw.mim
+top_plate_tab, bottom_plate_tab = draw.top_plate_tab, draw.bottom_plate_tab
 
 
 # split sources, one row of fingers for each pattern
@@ -170,7 +36,7 @@ SA_X, SB_X, NBIAS_X = -3.5, 3.5, 0.0
 VSS_STRAP = (15.6, 17.0)
 for number, pattern in enumerate(SOURCE_ROWS):
     y0 = number * row_pitch
-    row = Mos("nmos", SOURCE_FINGER, SOURCE_L, len(pattern) * 2 + 2, -source_width / 2, y0 + 2.0)
+    row = draw.mos("nmos", SOURCE_FINGER, SOURCE_L, len(pattern) * 2 + 2, -source_width / 2, y0 + 2.0)
 
     # vss bar with its substrate tie
     rect("Metal1", -VSS_STRAP[1], y0, VSS_STRAP[1], y0 + 1.8)
@@ -219,7 +85,7 @@ island_gap = 0.5
 islands = []
 x = -(sum(0.3 + 2 * len(kind) * (PAIR_L + 0.38) for kind in PAIR_ISLANDS) + island_gap * (len(PAIR_ISLANDS) - 1)) / 2
 for kind in PAIR_ISLANDS:
-    island = Mos("nmos", PAIR_FINGER, PAIR_L, 2 * len(kind), x, pair_y)
+    island = draw.mos("nmos", PAIR_FINGER, PAIR_L, 2 * len(kind), x, pair_y)
     islands.append((kind, island))
     x += island.width + island_gap
 
@@ -274,8 +140,8 @@ for side in (-1, 1):
 sink_y = pair_y + 10.0
 sink_width = 0.3 + SINK_FINGERS * (SINK_L + 0.38)
 cascode_width = 0.3 + SINK_FINGERS * (CASCODE_L + 0.38)
-sink = Mos("nmos", SINK_FINGER, SINK_L, SINK_FINGERS, -(sink_width + 0.5 + cascode_width) / 2, sink_y)
-cascode = Mos("nmos", SINK_FINGER, CASCODE_L, SINK_FINGERS, sink.x + sink_width + 0.5, sink_y)
+sink = draw.mos("nmos", SINK_FINGER, SINK_L, SINK_FINGERS, -(sink_width + 0.5 + cascode_width) / 2, sink_y)
+cascode = draw.mos("nmos", SINK_FINGER, CASCODE_L, SINK_FINGERS, sink.x + sink_width + 0.5, sink_y)
 
 # nbias from below, vcm from above on a Metal4 column up the middle
 VCM_X = 0.0
@@ -317,10 +183,10 @@ load_y = sink_y + 11.0
 load_fingers = 1 + LOAD_CONTROLLED + LOAD_FIXED
 load_width = 0.3 + load_fingers * (LOAD_L + 0.38)
 loads = {
-    "xp": Mos("pmos", LOAD_FINGER, LOAD_L, load_fingers, -1.8 - load_width, load_y),
-    "xn": Mos("pmos", LOAD_FINGER, LOAD_L, load_fingers, 1.8, load_y, mirror=True),
+    "xp": draw.mos("pmos", LOAD_FINGER, LOAD_L, load_fingers, -1.8 - load_width, load_y),
+    "xn": draw.mos("pmos", LOAD_FINGER, LOAD_L, load_fingers, 1.8, load_y, mirror=True),
 }
-bias = Mos("pmos", LOAD_FINGER, LOAD_L, 1, -1.03, load_y)
+bias = draw.mos("pmos", LOAD_FINGER, LOAD_L, 1, -1.03, load_y)
 pfix_x = bias.column(1)
 
 # gates: pgate bars outside, one pfix bar across the middle
@@ -403,7 +269,4 @@ label("Metal3", "nbias", NBIAS_X, 0.3)
 label("Metal2", "pgate", loads["xp"].x + 0.3, load_y - 1.35)
 label("Metal3", "vcm", 0.0, vcm_y)
 
-options = pya.SaveLayoutOptions()
-options.gds2_libname = "written by layout/flosonic_core.py"
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUTPUT), options)
+draw.write()
