@@ -21,7 +21,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the pending list is printed with every run, met or not
-signoff: all layout
+signoff: all layout extracted
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run signoff/flosonic_core.toml -j $(JOBS)
@@ -29,11 +29,11 @@ signoff: all layout
 
 # the macro from a supply ramp at the typical corner, about 8 minutes on one core
 DEMO = build/demo
-demo: setup all layout
+demo: setup all layout extracted
 	signoff sim signoff/flosonic.toml demo --corner tt --out $(DEMO)
 
 # one bench at the four corners while designing, e.g. make corners BENCH=loop
-corners: all
+corners: all layout extracted
 	signoff sim signoff/flosonic.toml $(BENCH) --corner tt,ss_hot,ss_cold,ff_cold --samples 0
 
 clean:
@@ -64,7 +64,7 @@ $(HALF)/halfstep.toml: signoff/flosonic.toml $(HALF_BENCHES:%=benches/%.sp)
 # e.g. make halfstep HALF_CORNERS=ss_hot HALF_RUN=ripple
 HALF_CORNERS ?= tt
 HALF_RUN ?= $(HALF_BENCHES)
-halfstep: all layout $(HALF)/halfstep.toml
+halfstep: all layout extracted $(HALF)/halfstep.toml
 	signoff sim $(HALF)/halfstep.toml $(HALF_RUN) --corner $(HALF_CORNERS) --samples 0 -j 3 --out $(HALF)/run/$(subst $(comma),_,$(HALF_CORNERS))
 
 # large-signal pushing from settled steady runs at both supply ends, at the bench's step and at half of it
@@ -76,7 +76,7 @@ PUSH_JOBS ?= 3
 PUSH_FLAGS ?=
 comma = ,
 space = $() $()
-pushing: all layout $(HALF)/halfstep.toml
+pushing: all layout extracted $(HALF)/halfstep.toml
 	awk '/^tran /{step = $$2} END{sub(/p$$/, "", step); if (step == "" || step + 0 > 10) {print "benches/steady.sp: measuring step of " step "p, over 10 ps" > "/dev/stderr"; exit 1}}' benches/steady.sp
 	signoff sim signoff/flosonic.toml steady --corner $(subst $(space),$(comma),$(PUSH_CORNERS)) --at vdd=1.08,1.32 \
 	  --samples 0 -j $(PUSH_JOBS) $(PUSH_FLAGS) --out $(PUSH)/step || test $$? -eq 1
@@ -105,7 +105,7 @@ pushing: all layout $(HALF)/halfstep.toml
 # the shortest bench of each block once at each crossing of the supply, temperature, process and passive ranges, on two cores
 CROSSINGS = ff_hot_low_supply ss_cold_high_supply ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSS = build/crossings/run
-crossings: all
+crossings: all layout extracted
 	rm -rf $(CROSS)
 	for corner in $(CROSSINGS); do \
 	  mkdir -p $(CROSS)/$$corner; \
@@ -126,9 +126,17 @@ layout: build/gds/flosonic_core.gds
 build/gds/%.gds: layout/%.py layout/parts.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/$*.py
 
+# Magic's extraction with each transistor's fingers merged, which the benches simulate
+.PHONY: extracted
+extracted: build/extracted/flosonic_core.fingers.spice
+
+build/extracted/%.fingers.spice: build/gds/%.gds flosonic/fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m flosonic.fingers build/extracted/$*.spice $@
+
 # the ripple bench at 3 and 30 MHz of supply ripple at ss_hot, to record in the design notes
 RIPPLE_FREQ = build/ripple_frequencies
-ripple-frequencies: all layout
+ripple-frequencies: all layout extracted
 	mkdir -p $(RIPPLE_FREQ)
 	sed -n '1,/^\[spice\]/p' signoff/flosonic.toml > $(RIPPLE_FREQ)/ripple.toml
 	sed -n '/^options/p' signoff/flosonic.toml >> $(RIPPLE_FREQ)/ripple.toml

@@ -1,5 +1,6 @@
 """Write the resonator's bench part, benches/parts/saw_bvd.spice."""
 
+import math
 from pathlib import Path
 
 from flosonic import resonator
@@ -23,11 +24,11 @@ def deck(rm, lm, cm, c0=resonator.C0):
         "* ngspice takes the model name ahead of the value here",
         f"Lm m1 m2 saw_motional {number(lm)}",
         f"Cm m2 m3 {number(cm)}",
-        "* the operating point charges Cm to preset here, so a transient can start near steady amplitude",
-        "* the preset is released along a half cosine over 100 ps, because a linear release stalled the solver",
-        "* in its first femtoseconds for some presets, at any abstol and release time that was tried",
-        "* the motional branch then starts about a sixth of a period later on its cycle, which the settling run absorbs",
-        "Bpreset b m3 V={preset}*(time < 1e-10 ? 0.5*(1+cos(3.141592653589793*time/1e-10)) : 0)",
+        "Vmotional m3 b 0",
+        "* the operating point circulates the preset's current round Lm, with the energy of Cm charged to preset,",
+        "* and the source hands it to the branch over 100 ps, so the circuit sees no step of voltage",
+        "* a released voltage on Cm stalled the solver in its first femtoseconds for some presets",
+        f"Ipreset m1 m2 pwl(0 {{preset*{number(math.sqrt(cm / lm))}}} 100p 0)",
         "* every frequency scales by the slope about 25 C, not ngspice's default 27 C",
         f".model saw_motional L(tc1={tc1:.6e} tc2={tc2:.6e} tnom={resonator.T_REF_C:g})",
         ".ends saw_bvd",
