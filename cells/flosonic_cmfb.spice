@@ -3,8 +3,9 @@
 * ota, 60 uA tail for loop gain at 10 MHz, where the supply ripple sits
 * l=2u inputs lower the tail node, so the output device stays saturated at ss_cold
 XMt tail nbias vss vss sg13_lv_nmos w=28.8u l=2u ng=6
-XMa mirror vcm tail vss sg13_lv_nmos w=6u l=2u ng=1
-XMb pgate vcmref tail vss sg13_lv_nmos w=6u l=2u ng=1
+* two fingers each, for the common-centroid row
+XMa mirror vcm tail vss sg13_lv_nmos w=6u l=2u ng=2
+XMb pgate vcmref tail vss sg13_lv_nmos w=6u l=2u ng=2
 
 * mirror at 0.8 um/uA, wide for a low source-gate voltage
 * at ss_hot a narrower mirror leaves the input on its diode in triode,
