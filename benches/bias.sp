@@ -21,9 +21,9 @@ Csaw xp xn 8p
 Xmatch rfout vdd ant lmatch
 Rant ant 0 50
 
-* one split source of the core, its drain held near the pair's source voltage
+* one split source of the core, its drain held at the 0.28 to 0.32 V that the pair's sources sit at
 XMs sa nbias 0 0 sg13_lv_nmos w=144u l=2u ng=24
-Vsa sa 0 dc 0.35
+Vsa sa 0 dc 0.3
 
 .control
 set numdgt=8
