@@ -167,16 +167,26 @@ def includes(header, netlist):
     return lines
 
 
-def ngspice(directory, name, deck):
+def ngspice(directory, name, deck, analyses):
+    """Run a deck in batch mode, and fail unless every analysis in it finished."""
     path = Path(directory) / f"{name}.sp"
     path.write_text(deck)
     run = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True)
-    (Path(directory) / f"{name}.log").write_text(run.stdout + run.stderr)
+    log = run.stdout + run.stderr
+    (Path(directory) / f"{name}.log").write_text(log)
     if run.returncode != 0:
         raise MeasurementError(f"ngspice failed on {path} (exit {run.returncode})")
-    errors = [line for line in (run.stdout + run.stderr).splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise MeasurementError(f"ngspice reported on {path}: {errors[0]}")
+
+    # a failed operating point falls back silently to a transient one, and its ac results are not the circuit's
+    for line in log.splitlines():
+        lower = line.strip().lower()
+        if lower.startswith("error") or "aborted" in lower or "source stepping failed" in lower or "transient op" in lower:
+            raise MeasurementError(f"ngspice on {path}: {line.strip()}")
+
+    # an analysis that fails leaves the last plot in place, and wrdata would write it again
+    finished = len(re.findall(r"^No\. of Data Rows", log, re.MULTILINE))
+    if finished != analyses:
+        raise MeasurementError(f"{path}: {finished} of {analyses} analyses finished")
 
 
 def supply_lines(suffix):
@@ -361,7 +371,7 @@ def module_deck(osdi, parameters, supplies, temps):
 def run_module(directory, osdi, parameters, supplies, temps):
     """Frequency in Hz from the compiled module, {supply: (temperatures, frequencies)}."""
     card = {name: value for name, value in parameters.items() if name in module_parameter_names()}
-    ngspice(directory, "module", module_deck(osdi, card, supplies, temps))
+    ngspice(directory, "module", module_deck(osdi, card, supplies, temps), len(supplies))
     count = int(round((temps[1] - temps[0]) / temps[2])) + 1
     results = {}
     for vdd in supplies:
@@ -388,7 +398,7 @@ def bench():
     include_lines = includes(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
 
     # block simulations and the circuit's parameters at the zero-phase frequency
-    ngspice(directory, "blocks", block_deck(include_lines))
+    ngspice(directory, "blocks", block_deck(include_lines), 2 * len(TEMPERATURES_C) * len(SUPPLIES_V))
     points = []
     for temp_c in TEMPERATURES_C:
         for vdd in SUPPLIES_V:
@@ -414,7 +424,7 @@ def bench():
         raise MeasurementError(f"module and its Python equations differ by {python_ppm:.3g} ppm")
 
     # the loop on the resonator at the corner temperature
-    ngspice(directory, "loop", loop_deck(include_lines, supplies))
+    ngspice(directory, "loop", loop_deck(include_lines, supplies), 2 * len(supplies))
     simulated = {vdd: read_zero_phase(directory, vdd) for vdd in supplies}
     errors = {vdd: (modelled[vdd] / simulated[vdd] - 1) * 1e6 for vdd in supplies}
 

@@ -218,3 +218,16 @@ def test_bench_needs_its_environment(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model.main(["bench"]) == 1
     assert "SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+def test_ngspice_counts_finished_analyses(tmp_path):
+    deck = "divider\nV1 a 0 dc 1 ac 1\nR1 a b 1k\nR2 b 0 1k\n.control\nac lin 3 1 10\nac lin 3 1 10\n.endc\n.end\n"
+    model.ngspice(tmp_path, "divider", deck, 2)
+    with pytest.raises(MeasurementError, match="2 of 3"):
+        model.ngspice(tmp_path, "divider", deck, 3)
+
+
+def test_ngspice_refuses_failed_operating_point(tmp_path):
+    deck = "floating\nI1 0 a dc 1 ac 1\nC1 a 0 1p\n.control\nac lin 3 1 10\n.endc\n.end\n"
+    with pytest.raises(MeasurementError, match="ngspice on"):
+        model.ngspice(tmp_path, "floating", deck, 1)
