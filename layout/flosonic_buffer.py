@@ -39,8 +39,8 @@ pair_y = tail_bar + 2.6
 cascode_y = pair_y + PAIR_FINGER + 1.3
 half_width = (0.3 + fingers * (PAIR_L + 0.38)) / 2
 halves = []
-for side, gate_x in ((-1, XP_X), (1, XN_X)):
-    mirror = side > 0
+for gate_x in (XP_X, XN_X):
+    mirror = gate_x > 0
     pair = draw.mos("nmos", PAIR_FINGER, PAIR_L, fingers, gate_x - half_width, pair_y, mirror)
     cascode = draw.mos("nmos", PAIR_FINGER, PAIR_L, fingers, gate_x - half_width, cascode_y, mirror)
     halves.append((gate_x, pair, cascode))
@@ -61,7 +61,7 @@ def span(device, first, last):
     return min(edges), max(edges)
 
 
-tail_tracks = pair_y + 1.2
+pair_tail_track = pair_y + 1.2
 output_track = cascode_y + 2.5
 vcas_line = cascode_y + PAIR_FINGER + 0.45
 for gate_x, pair, cascode in halves:
@@ -72,7 +72,7 @@ for gate_x, pair, cascode in halves:
     via("Metal1", "Metal4", gate_x, pair_y - 1.3, 0.5, 0.5)
     dummy_bars(pair, pair_y - 0.54, pair_y - 0.18, pair_y)
     for k in [0, fingers] + list(range(1, fingers, 2)):
-        via("Metal1", "Metal2", pair.column(k), tail_tracks, 0.29, 0.6)
+        via("Metal1", "Metal2", pair.column(k), pair_tail_track, 0.29, 0.6)
 
     # pair drains up to the cascode sources on one Metal1 bar, with the cascode dummies
     bar = (pair_y + PAIR_FINGER + 0.25, cascode_y - 0.23)
@@ -105,9 +105,9 @@ for side in (-1, 1):
 
 # tail node: one Metal2 track under both pairs, down the axis to the tail's drains
 pair_left, pair_right = halves[0][1].x, halves[1][1].x + halves[1][1].width
-rect("Metal2", pair_left, tail_tracks - 0.3, pair_right, tail_tracks + 0.3)
-via("Metal2", "Metal3", 0.0, tail_tracks, 0.6, 0.6)
-rect("Metal3", -0.3, tail_track, 0.3, tail_tracks)
+rect("Metal2", pair_left, pair_tail_track - 0.3, pair_right, pair_tail_track + 0.3)
+via("Metal2", "Metal3", 0.0, pair_tail_track, 0.6, 0.6)
+rect("Metal3", -0.3, tail_track, 0.3, pair_tail_track)
 
 # xp and xn on Metal4 from the bottom edge
 for x in (XP_X, XN_X):
