@@ -107,7 +107,7 @@ def operating_point(f, cl, gl, phi, temp_c):
     fits = [np.polyfit(f / 1e8 - 4, values, 2) for values in (cl, gl, phi)]
 
     def circuit(w):
-        at = 4.05 if w is None else w / (2 * math.pi) / 1e8 - 4
+        at = 0.05 if w is None else w / (2 * math.pi) / 1e8 - 4
         return tuple(float(np.polyval(fit, at)) for fit in fits)
 
     res = resonator_parameters()
@@ -370,7 +370,7 @@ def module_deck(osdi, parameters, supplies, temps):
 
 def run_module(directory, osdi, parameters, supplies, temps):
     """Frequency in Hz from the compiled module, {supply: (temperatures, frequencies)}."""
-    card = {name: value for name, value in parameters.items() if name in module_parameter_names()}
+    card = {name: parameters[name] for name in module_parameter_names()}
     ngspice(directory, "module", module_deck(osdi, card, supplies, temps), len(supplies))
     count = int(round((temps[1] - temps[0]) / temps[2])) + 1
     results = {}
@@ -399,16 +399,13 @@ def bench():
 
     # block simulations and the circuit's parameters at the zero-phase frequency
     ngspice(directory, "blocks", block_deck(include_lines), 2 * len(TEMPERATURES_C) * len(SUPPLIES_V))
-    points = []
+    points, direct = [], []
     for temp_c in TEMPERATURES_C:
         for vdd in SUPPLIES_V:
-            f, cl, gl, phi = read_blocks(directory, temp_c, vdd)
-            _, values = operating_point(f, cl, gl, phi, temp_c)
+            found, values = operating_point(*read_blocks(directory, temp_c, vdd), temp_c)
             points.append((temp_c, vdd, *values))
+            direct.append(found)
     parameters = {**resonator_parameters(), **fit(points)}
-
-    # fit residual at the simulated points
-    direct = [operating_point(*read_blocks(directory, t, v), t)[0] for t, v, *_ in points]
     fitted = [frequency(parameters, t, v) for t, v, *_ in points]
     fit_ppm = max(abs(a / b - 1) for a, b in zip(fitted, direct)) * 1e6
 
@@ -429,7 +426,8 @@ def bench():
     errors = {vdd: (modelled[vdd] / simulated[vdd] - 1) * 1e6 for vdd in supplies}
 
     # temperature slope that the circuit adds to the resonator's own
-    added = (freqs / resonator.scale(temps) / freqs[np.argmin(np.abs(temps - resonator.T_REF_C))] - 1) * 1e6
+    own = freqs / resonator.scale(temps)
+    added = (own / np.interp(resonator.T_REF_C, temps, own) - 1) * 1e6
     values = {name: polynomial(parameters, name, corner_temp, corner_vdd) for name in QUANTITIES}
 
     figures = {

@@ -1,9 +1,7 @@
-// Zero-phase frequency of the Flosonic loop on the bench resonator, as a voltage in MHz at freq.
-// The supply is read as the voltage at vdd, and the temperature is the simulator's.
-
 `include "disciplines.vams"
 `include "constants.vams"
 
+// freq carries the frequency in MHz as a voltage, for the supply at vdd and the simulator's temperature
 module flosonic_frequency(vdd, freq);
   inout vdd, freq;
   electrical vdd, freq;

@@ -1,5 +1,6 @@
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -231,3 +232,13 @@ def test_ngspice_refuses_failed_operating_point(tmp_path):
     deck = "floating\nI1 0 a dc 1 ac 1\nC1 a 0 1p\n.control\nac lin 3 1 10\n.endc\n.end\n"
     with pytest.raises(MeasurementError, match="ngspice on"):
         model.ngspice(tmp_path, "floating", deck, 1)
+
+
+def test_includes_only_the_cells_missing_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.SUBCKT flosonic_open vdd vss iref xp xn ga gb pgate_ota pgate rfout\n.ends\n")
+    lines = model.includes(tmp_path / "header.spice", netlist)
+    included = [Path(line.split()[1]).stem for line in lines]
+    assert included[:2] == ["header", "cells"]
+    assert "flosonic_open" not in included
+    assert {"flosonic", "flosonic_core", "flosonic_bias", "flosonic_cmfb", "flosonic_buffer", "lmatch"} <= set(included)
