@@ -54,7 +54,7 @@ def reactance(w, cl, gl, phi, rm, c0):
     return (np.cos(phi) + np.sqrt(root)) / (2 * k)
 
 
-def solve(lm, cm, rm, c0, circuit, iterations=6):
+def solve(lm, cm, rm, c0, circuit, iterations=10):
     """Zero-phase frequency in Hz, with circuit(w) giving (cl, gl, phi) at angular frequency w."""
     cl, gl, phi = circuit(None)
     w = np.sqrt((1 + cm / (c0 + cl)) / (lm * cm))
@@ -75,8 +75,8 @@ def motional_inductance(lm, temp_c, tc1=TC1, tc2=TC2, tnom=resonator.T_REF_C):
 
 
 def polynomial(parameters, name, temp_c, vdd):
-    dt = np.asarray(temp_c, dtype=float) - resonator.T_REF_C
-    dv = np.asarray(vdd, dtype=float) - V_REF
+    dt = np.asarray(temp_c, dtype=float) - parameters["tnom"]
+    dv = np.asarray(vdd, dtype=float) - parameters["vnom"]
     return sum(parameters[name + suffix] * dt ** i * dv ** j for suffix, (i, j) in TERMS.items())
 
 
@@ -104,11 +104,12 @@ def operating_point(f, cl, gl, phi, temp_c):
     """Zero-phase frequency of the blocks on the resonator, and cl, gl, phi there."""
     if len(f) < 3:
         raise MeasurementError("at least three block frequencies are needed")
-    fits = [np.polyfit(f / 1e8 - 4, values, 2) for values in (cl, gl, phi)]
+    centre, span = (f[0] + f[-1]) / 2, f[-1] - f[0]
+    fits = [np.polyfit((f - centre) / span, values, 2) for values in (cl, gl, phi)]
 
     def circuit(w):
-        at = 0.05 if w is None else w / (2 * math.pi) / 1e8 - 4
-        return tuple(float(np.polyval(fit, at)) for fit in fits)
+        offset = 0.0 if w is None else (w / (2 * math.pi) - centre) / span
+        return tuple(float(np.polyval(fit, offset)) for fit in fits)
 
     res = resonator_parameters()
     lm = float(motional_inductance(res["lm"], temp_c))
@@ -129,7 +130,7 @@ def fit(points):
     matrix = np.column_stack([dt ** i * dv ** j for i, j in powers])
     if len(points) < len(powers) or np.linalg.matrix_rank(matrix) < len(powers):
         raise MeasurementError(f"{len(points)} points do not determine {len(powers)} terms")
-    parameters = {}
+    parameters = {"vnom": V_REF}
     for column, name in enumerate(QUANTITIES, start=2):
         coefficients, *_ = np.linalg.lstsq(matrix, points[:, column], rcond=None)
         for (suffix, (i, j)), value in zip(TERMS.items(), coefficients):
@@ -383,7 +384,7 @@ def run_module(directory, osdi, parameters, supplies, temps):
 
 
 def module_parameter_names():
-    return [*resonator_parameters(), *(name + suffix for name in QUANTITIES for suffix in TERMS)]
+    return [*resonator_parameters(), "vnom", *(name + suffix for name in QUANTITIES for suffix in TERMS)]
 
 
 def linear_slope(temps, values):

@@ -127,7 +127,7 @@ def test_broken_block_table_fails(tmp_path, how):
 
 def known_parameters():
     """Resonator with a circuit of about the size of the core's, every term of the fit in use."""
-    parameters = dict(RESONATOR)
+    parameters = {**RESONATOR, "vnom": 1.2}
     circuit = {
         "cl": (0.43e-12, 2e-16, -3e-18, 4e-20, -8e-15, 5e-15, 1e-16),
         "gl": (350e-6, 2e-7, 3e-9, -1e-11, -1.2e-4, 3e-5, -4e-7),
