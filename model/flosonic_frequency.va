@@ -38,8 +38,8 @@ module flosonic_frequency(vdd, freq);
     // start at the loaded parallel resonance
     w = sqrt((1 + cm / (c0 + c)) / (lmt * cm));
 
-    // zero phase: Im[(Y_pass + Y_res) exp(-j phi)] = 0, solved for the motional reactance x,
-    // then for w from lm w^2 - x w - 1/cm = 0; each pass shrinks the error about a hundredfold
+    // zero phase, Im[(Y_pass + Y_res) exp(-j phi)] = 0, is solved for the motional reactance x and then
+    // for w from lm w^2 - x w - 1/cm = 0. Each pass shrinks the error about a hundredfold.
     for (i = 0; i < 4; i = i + 1) begin
       k = w * (c0 + c) * cos(p) - g * sin(p);
       x = (cos(p) + sqrt(cos(p) * cos(p) - 4 * k * (k * rm * rm - rm * sin(p)))) / (2 * k);
