@@ -24,8 +24,9 @@ test:
 signoff: all layout extracted
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	signoff run signoff/flosonic_core.toml -j $(JOBS)
-	signoff run signoff/flosonic.toml -j $(JOBS)
+	status=0; for config in $(BLOCKS) flosonic_open flosonic_top flosonic; do \
+	  signoff run signoff/$$config.toml -j $(JOBS) || status=1; \
+	done; exit $$status
 
 # the macro from a supply ramp at the typical corner, about 8 minutes on one core
 DEMO = build/demo
@@ -118,17 +119,21 @@ crossings: all layout extracted
 	@# signoff sim also holds the typical-only rows at a crossing and then exits 1, so the table picks the verdicts that apply
 	$(PYTHON) benches/crossings.py --config benches/crossings.toml --runs $(CROSS) --output $(CROSS)/table.md $(CROSSINGS)
 
-# the core's layout from the kit's PCells, written to build/gds
+# every cell's layout from the kit's PCells, written to build/gds; the top two place the blocks' GDS
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+BLOCKS = flosonic_core flosonic_bias flosonic_cmfb flosonic_buffer
 .PHONY: layout
-layout: build/gds/flosonic_core.gds
+layout: $(BLOCKS:%=build/gds/%.gds) build/gds/flosonic_open.gds build/gds/flosonic.gds
+
+build/gds/flosonic_open.gds: $(BLOCKS:%=build/gds/%.gds)
+build/gds/flosonic.gds: build/gds/flosonic_open.gds
 
 build/gds/%.gds: layout/%.py layout/parts.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/$*.py
 
 # Magic's extraction with each transistor's fingers merged, which the benches simulate
 .PHONY: extracted
-extracted: build/extracted/flosonic_core.fingers.spice
+extracted: build/extracted/flosonic_open.fingers.spice
 
 build/extracted/%.fingers.spice: build/gds/%.gds flosonic/fingers.py
 	signoff extract signoff/$*.toml $*

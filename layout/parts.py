@@ -105,6 +105,24 @@ class Drawing:
         inner_y = min(max(y, plate.bottom), plate.top)
         self.rect("Metal5", min(x, inner_x) - 0.6, min(y, inner_y) - 0.6, max(x, inner_x) + 0.6, max(y, inner_y) + 0.6)
 
+    def block(self, name, x, y):
+        """Place build/gds/NAME.gds with its origin at x, y; returns its pins as name: (layer, x, y)."""
+        source = pya.Layout()
+        source.read(str(GDS / f"{name}.gds"))
+        cell = self.layout.create_cell(name)
+        cell.copy_tree(source.top_cell())
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+        layers = {number: layer for layer, (number, _) in LAYERS.items()}
+        pins = {}
+        for index in source.layer_indexes():
+            info = source.get_info(index)
+            if info.datatype != 25 or info.layer not in layers:
+                continue
+            for shape in source.top_cell().shapes(index).each():
+                if shape.is_text():
+                    pins[shape.text.string] = (layers[info.layer], round(x + shape.dtext.x, 3), round(y + shape.dtext.y, 3))
+        return pins
+
     def write(self):
         options = pya.SaveLayoutOptions()
         options.gds2_libname = f"written by layout/{self.name}.py"

@@ -1,0 +1,141 @@
+import parts
+
+# bias below the core, buffer above it, OTA on the left beside the loads and the sense resistors
+GAP_BELOW, GAP_ABOVE, GAP_LEFT = 3.0, 4.0, 4.0
+EDGE = 73.0
+
+# xp and xn leave at the two side edges in the gap under the buffer, mirror images of each other,
+# each over a vss shield of Metal3 so that the supply and bias lines that cross below them do not couple
+EXIT_Y_OFFSET = 2.0
+
+# vertical lines at the sides, on Metal2 where they pass under the xp and xn exits
+VSS_TRUNK = (-71.5, -68.5)
+VDD_TRUNK = (68.5, 71.5)
+NBIAS_RIGHT_X, VCAS_X = 58.0, 63.0
+
+draw = parts.Drawing("flosonic_open")
+rect, label, via, stack = draw.rect, draw.label, draw.via, draw.stack
+
+core = draw.block("flosonic_core", 0.0, 0.0)
+core_top = 89.4
+
+# bias, top edge below the core
+bias_height = 131.0
+bias_y = -GAP_BELOW - bias_height
+bias = draw.block("flosonic_bias", 0.0, bias_y)
+
+# OTA, with its pgate level with the core's pgate bar and its vcm level with the core's vcm bar
+cmfb_width = 42.5
+cmfb_x = -18.85 - GAP_LEFT - cmfb_width / 2
+cmfb_y = core["vcm"][2] - 22.31
+cmfb = draw.block("flosonic_cmfb", cmfb_x, cmfb_y)
+
+# buffer above the core, on the same axis
+buffer_y = core_top + GAP_ABOVE
+buffer = draw.block("flosonic_buffer", 0.0, buffer_y)
+buffer_top = buffer_y + 40.1
+
+
+def pin(block, name):
+    return block[name][1], block[name][2]
+
+
+# nbias from the bias block into the core's column, and a Metal4 bus along the gap to both sides
+x, y = pin(bias, "nbias")
+rect("Metal3", -0.25, y - 0.3, 0.25, core["nbias"][2] + 0.3)
+bus_y = -GAP_BELOW / 2
+nbias_left_x, _ = pin(cmfb, "nbias")
+via("Metal3", "Metal4", 0.0, bus_y, 0.5, 0.5)
+rect("Metal4", nbias_left_x - 0.25, bus_y - 0.25, NBIAS_RIGHT_X + 0.25, bus_y + 0.25)
+
+# nbias and vcmref up the left side to the OTA's bottom edge
+x, y = pin(cmfb, "nbias")
+rect("Metal4", x - 0.25, bus_y - 0.25, x + 0.25, y + 0.3)
+via("Metal3", "Metal4", x, y + 0.3, 0.5, 0.5)
+x, y = pin(cmfb, "vcmref")
+bx, by = pin(bias, "vcmref")
+rect("Metal3", x - 0.25, by - 0.25, bx, by + 0.25)
+rect("Metal3", x - 0.25, by - 0.25, x + 0.25, y + 0.3)
+
+# the OTA's vcm straight across to the core's vcm bar
+x, y = pin(cmfb, "vcm")
+rect("Metal3", x, y - 0.25, -13.0, y + 0.25)
+
+# core pgate out to a stub that stops short of the OTA's output, which flosonic bridges
+pgate_y = core["pgate"][2]
+rect("Metal2", -20.9, pgate_y - 0.25, -10.6, pgate_y + 0.25)
+via("Metal2", "Metal3", -20.6, pgate_y, 0.6, 0.5)
+PGATE_STUB_END = -21.6
+rect("Metal3", PGATE_STUB_END, pgate_y - 0.25, -20.3, pgate_y + 0.25)
+
+# nbias and vcas up the right side to the buffer, on Metal2 under the xn exit
+x, y = pin(buffer, "nbias")
+via("Metal2", "Metal4", NBIAS_RIGHT_X, bus_y, 0.5, 0.5)
+rect("Metal2", NBIAS_RIGHT_X - 0.25, bus_y - 0.25, NBIAS_RIGHT_X + 0.25, y + 0.25)
+via("Metal2", "Metal3", NBIAS_RIGHT_X, y, 0.5, 0.5)
+rect("Metal3", x, y - 0.25, NBIAS_RIGHT_X, y + 0.25)
+x, y = pin(buffer, "vcas")
+bx, by = pin(bias, "vcas")
+rect("Metal3", bx, by - 0.25, VCAS_X, by + 0.25)
+via("Metal2", "Metal3", VCAS_X, by, 0.5, 0.5)
+rect("Metal2", VCAS_X - 0.25, by - 0.25, VCAS_X + 0.25, y + 0.25)
+via("Metal2", "Metal3", VCAS_X, y, 0.5, 0.5)
+rect("Metal3", x, y - 0.25, VCAS_X, y + 0.25)
+
+# xp and xn from the core's columns up to the buffer's inputs and out to the side edges
+exit_y = core_top + EXIT_Y_OFFSET
+for net, side in (("xp", -1), ("xn", 1)):
+    column_x = core[net][1]
+    via("Metal3", "Metal4", column_x, 64.0, 0.6, 0.6)
+    x, y = pin(buffer, net)
+    rect("Metal4", column_x - 0.3, 63.7, column_x + 0.3, y + 0.25)
+    rect("Metal4", column_x, exit_y - 0.3, side * EDGE, exit_y + 0.3)
+    rect("Metal3", side * 10.0, exit_y - 1.0, side * EDGE, exit_y + 1.0)
+    label("Metal4", net, side * (EDGE - 0.5), exit_y)
+
+# shields to the buffer's vss rail
+for side in (-1, 1):
+    stack("Metal1", "Metal3", side * 20.0 - 0.5, exit_y - 0.9, side * 20.0 + 0.5, exit_y + 0.9)
+    rect("Metal1", side * 20.0 - 0.5, exit_y, side * 20.0 + 0.5, buffer_y + 1.4)
+
+# vss: the bias block's top rail to the core's bar, the left trunk to every block
+vss_trunk_x = sum(VSS_TRUNK) / 2
+rect("Metal2", VSS_TRUNK[0], bias_y + bias_height - 2.0, VSS_TRUNK[1], buffer_y + 1.8)
+rect("Metal1", VSS_TRUNK[0], bias_y + bias_height - 2.0, -51.0, bias_y + bias_height)
+stack("Metal1", "Metal2", VSS_TRUNK[0], bias_y + bias_height - 2.0, VSS_TRUNK[1], bias_y + bias_height)
+for x in (-12.0, 12.0):
+    rect("Metal1", x - 1.0, bias_y + bias_height - 1.0, x + 1.0, 1.0)
+rect("Metal1", VSS_TRUNK[0], cmfb_y, cmfb_x - cmfb_width / 2, cmfb_y + 2.0)
+stack("Metal1", "Metal2", VSS_TRUNK[0], cmfb_y, VSS_TRUNK[1], cmfb_y + 2.0)
+rect("Metal1", VSS_TRUNK[0], buffer_y, -24.0, buffer_y + 1.8)
+stack("Metal1", "Metal2", VSS_TRUNK[0], buffer_y, VSS_TRUNK[1], buffer_y + 1.8)
+
+# vdd: the right trunk to the bias block's bottom rail, the buffer's top rail, and the core and OTA
+# through Metal5 from the core's Cpf bottom plate, which is on vdd
+rect("Metal2", VDD_TRUNK[0], bias_y, VDD_TRUNK[1], buffer_top)
+rect("Metal1", 51.0, bias_y, VDD_TRUNK[1], bias_y + 2.0)
+stack("Metal1", "Metal2", VDD_TRUNK[0], bias_y, VDD_TRUNK[1], bias_y + 2.0)
+rect("Metal1", 24.0, buffer_top - 1.8, VDD_TRUNK[1], buffer_top)
+stack("Metal1", "Metal2", VDD_TRUNK[0], buffer_top - 1.8, VDD_TRUNK[1], buffer_top)
+VDD_STRAP_Y = 70.0
+rect("Metal5", 17.5, VDD_STRAP_Y - 1.0, VDD_TRUNK[1], VDD_STRAP_Y + 1.0)
+stack("Metal2", "Metal5", VDD_TRUNK[0], VDD_STRAP_Y - 1.0, VDD_TRUNK[1], VDD_STRAP_Y + 1.0)
+cmfb_rail_y = cmfb_y + 24.0
+rect("Metal5", cmfb_x - 16.0, cmfb_rail_y - 0.7, -17.5, cmfb_rail_y + 0.7)
+stack("Metal1", "Metal5", cmfb_x - 17.0, cmfb_rail_y - 0.7, cmfb_x - 15.0, cmfb_rail_y + 0.7)
+
+# iref down to the bottom edge
+x, y = pin(bias, "iref")
+rect("Metal3", x - 0.3, bias_y - 1.0, x + 0.3, y)
+
+# ports
+label("Metal2", "vss", vss_trunk_x, 20.0)
+label("Metal2", "vdd", sum(VDD_TRUNK) / 2, 20.0)
+label("Metal3", "iref", x, bias_y - 0.7)
+label("Metal2", "ga", *core["ga"][1:])
+label("Metal2", "gb", *core["gb"][1:])
+label("Metal3", "pgate", PGATE_STUB_END + 0.3, pgate_y)
+label("Metal3", "pgate_ota", *pin(cmfb, "pgate"))
+label("Metal3", "rfout", *pin(buffer, "rfout"))
+
+draw.write()
