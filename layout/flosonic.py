@@ -1,7 +1,7 @@
 import parts
 
 draw = parts.Drawing("flosonic")
-pins = draw.block("flosonic_open", 0.0, 0.0)
+pins, _ = draw.block("flosonic_open", 0.0, 0.0)
 
 # ga onto the xn column and gb onto the xp column, where each gate line crosses the other drain
 draw.via("Metal2", "Metal3", 8.0, pins["ga"][2], 0.4, 0.4)

@@ -16,24 +16,24 @@ NBIAS_RIGHT_X, VCAS_X = 58.0, 63.0
 draw = parts.Drawing("flosonic_open")
 rect, label, via, stack = draw.rect, draw.label, draw.via, draw.stack
 
-core = draw.block("flosonic_core", 0.0, 0.0)
-core_top = 89.4
+core, core_box = draw.block("flosonic_core", 0.0, 0.0)
+core_top = core_box.top
 
 # bias, top edge below the core
-bias_height = 131.0
+bias_height = parts.box("flosonic_bias").height()
 bias_y = -GAP_BELOW - bias_height
-bias = draw.block("flosonic_bias", 0.0, bias_y)
+bias, bias_box = draw.block("flosonic_bias", 0.0, bias_y)
 
 # OTA, with its pgate level with the core's pgate bar and its vcm level with the core's vcm bar
-cmfb_width = 42.5
-cmfb_x = -18.85 - GAP_LEFT - cmfb_width / 2
+cmfb_width = parts.box("flosonic_cmfb").width()
+cmfb_x = core_box.left - GAP_LEFT - cmfb_width / 2
 cmfb_y = core["vcm"][2] - 22.31
-cmfb = draw.block("flosonic_cmfb", cmfb_x, cmfb_y)
+cmfb, cmfb_box = draw.block("flosonic_cmfb", cmfb_x, cmfb_y)
 
 # buffer above the core, on the same axis
 buffer_y = core_top + GAP_ABOVE
-buffer = draw.block("flosonic_buffer", 0.0, buffer_y)
-buffer_top = buffer_y + 40.1
+buffer, buffer_box = draw.block("flosonic_buffer", 0.0, buffer_y)
+buffer_top = buffer_box.top
 
 
 def pin(block, name):
@@ -101,26 +101,26 @@ for side in (-1, 1):
 # vss: the bias block's top rail to the core's bar, the left trunk to every block
 vss_trunk_x = sum(VSS_TRUNK) / 2
 rect("Metal2", VSS_TRUNK[0], bias_y + bias_height - 2.0, VSS_TRUNK[1], buffer_y + 1.8)
-rect("Metal1", VSS_TRUNK[0], bias_y + bias_height - 2.0, -51.0, bias_y + bias_height)
+rect("Metal1", VSS_TRUNK[0], bias_y + bias_height - 2.0, bias_box.left, bias_y + bias_height)
 stack("Metal1", "Metal2", VSS_TRUNK[0], bias_y + bias_height - 2.0, VSS_TRUNK[1], bias_y + bias_height)
 for x in (-12.0, 12.0):
     rect("Metal1", x - 1.0, bias_y + bias_height - 1.0, x + 1.0, 1.0)
-rect("Metal1", VSS_TRUNK[0], cmfb_y, cmfb_x - cmfb_width / 2, cmfb_y + 2.0)
+rect("Metal1", VSS_TRUNK[0], cmfb_y, cmfb_box.left, cmfb_y + 2.0)
 stack("Metal1", "Metal2", VSS_TRUNK[0], cmfb_y, VSS_TRUNK[1], cmfb_y + 2.0)
-rect("Metal1", VSS_TRUNK[0], buffer_y, -24.0, buffer_y + 1.8)
+rect("Metal1", VSS_TRUNK[0], buffer_y, buffer_box.left, buffer_y + 1.8)
 stack("Metal1", "Metal2", VSS_TRUNK[0], buffer_y, VSS_TRUNK[1], buffer_y + 1.8)
 
 # vdd: the right trunk to the bias block's bottom rail, the buffer's top rail, and the core and OTA
 # through Metal5 from the core's Cpf bottom plate, which is on vdd
 rect("Metal2", VDD_TRUNK[0], bias_y, VDD_TRUNK[1], buffer_top)
-rect("Metal1", 51.0, bias_y, VDD_TRUNK[1], bias_y + 2.0)
+rect("Metal1", bias_box.right, bias_y, VDD_TRUNK[1], bias_y + 2.0)
 stack("Metal1", "Metal2", VDD_TRUNK[0], bias_y, VDD_TRUNK[1], bias_y + 2.0)
-rect("Metal1", 24.0, buffer_top - 1.8, VDD_TRUNK[1], buffer_top)
+rect("Metal1", buffer_box.right, buffer_top - 1.8, VDD_TRUNK[1], buffer_top)
 stack("Metal1", "Metal2", VDD_TRUNK[0], buffer_top - 1.8, VDD_TRUNK[1], buffer_top)
 VDD_STRAP_Y = 70.0
 rect("Metal5", 17.5, VDD_STRAP_Y - 1.0, VDD_TRUNK[1], VDD_STRAP_Y + 1.0)
 stack("Metal2", "Metal5", VDD_TRUNK[0], VDD_STRAP_Y - 1.0, VDD_TRUNK[1], VDD_STRAP_Y + 1.0)
-cmfb_rail_y = cmfb_y + 24.0
+cmfb_rail_y = cmfb_box.top - 1.0
 rect("Metal5", cmfb_x - 16.0, cmfb_rail_y - 0.7, -17.5, cmfb_rail_y + 0.7)
 stack("Metal1", "Metal5", cmfb_x - 17.0, cmfb_rail_y - 0.7, cmfb_x - 15.0, cmfb_rail_y + 0.7)
 

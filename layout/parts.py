@@ -29,6 +29,13 @@ CUTS = {
 }
 
 
+def box(name):
+    """Bounding box of build/gds/NAME.gds in its own coordinates."""
+    source = pya.Layout()
+    source.read(str(GDS / f"{name}.gds"))
+    return source.top_cell().dbbox()
+
+
 class Drawing:
     """One cell drawn from the kit's PCells and plain shapes, written to build/gds/NAME.gds."""
 
@@ -106,7 +113,7 @@ class Drawing:
         self.rect("Metal5", min(x, inner_x) - 0.6, min(y, inner_y) - 0.6, max(x, inner_x) + 0.6, max(y, inner_y) + 0.6)
 
     def block(self, name, x, y):
-        """Place build/gds/NAME.gds with its origin at x, y; returns its pins as name: (layer, x, y)."""
+        """Place build/gds/NAME.gds with its origin at x, y; returns its pins as name: (layer, x, y) and its box."""
         source = pya.Layout()
         source.read(str(GDS / f"{name}.gds"))
         cell = self.layout.create_cell(name)
@@ -121,7 +128,7 @@ class Drawing:
             for shape in source.top_cell().shapes(index).each():
                 if shape.is_text():
                     pins[shape.text.string] = (layers[info.layer], round(x + shape.dtext.x, 3), round(y + shape.dtext.y, 3))
-        return pins
+        return pins, source.top_cell().dbbox().moved(pya.DVector(x, y))
 
     def write(self):
         options = pya.SaveLayoutOptions()
