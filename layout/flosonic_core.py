@@ -8,7 +8,7 @@ SINK_FINGER, SINK_L, SINK_FINGERS = 6.0, 2.0, 3
 CASCODE_L = 0.5
 SENSE_W, SENSE_L = 1.0, 9.4
 CHP_SIDE = 34.5
-CL_SIDE = 11.5
+CL_WIDTH, CL_LENGTH = 11.5, 11.5
 CPF_SIDE = 36.5
 
 # Metal5 space between the capacitors, wider than the rule since Cl's bottom plate (xn) couples sideways to Chp and Cpf.
@@ -127,7 +127,7 @@ rect("Metal3", SA_X - 0.3, sa_tab_y, SA_X + 0.3, tracks["sa"] + 0.3)
 rect("Metal3", SB_X - 0.3, array_top, SB_X + 0.3, tracks["sb"] + 0.3)
 
 # Cl over the pair, xp on the top plate and xn on the bottom plate
-cl = mim(CL_SIDE, -CL_SIDE / 2, chp.top + 1.2 + PLATE_GAP)
+cl = mim(CL_WIDTH, -CL_WIDTH / 2, chp.top + 1.2 + PLATE_GAP, CL_LENGTH)
 top_plate_tab(cl, XP_X, cl.center().y)
 bottom_plate_tab(cl, XN_X, cl.center().y)
 

@@ -91,10 +91,11 @@ class Drawing:
     def mos(self, kind, finger, length, fingers, x, y, mirror=False):
         return Mos(self, kind, finger, length, fingers, x, y, mirror)
 
-    def mim(self, side, x, y):
-        """cap_cmim with the lower left corner of its MIM at x, y."""
-        self.pcell("cmim", x, y, w=f"{side}u", l=f"{side}u")
-        return pya.DBox(x, y, x + side, y + side)
+    def mim(self, side, x, y, length=None):
+        """cap_cmim, side wide and length tall (square by default), with the lower left corner of its MIM at x, y."""
+        length = side if length is None else length
+        self.pcell("cmim", x, y, w=f"{side}u", l=f"{length}u")
+        return pya.DBox(x, y, x + side, y + length)
 
     def top_plate_tab(self, plate, x, y):
         """Top plate down to Metal3 at x, y through a TopMetal1 tab and a Metal5 island off the plate."""
