@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup check test signoff demo corners halfstep pushing clean crossings ripple-frequencies
+.PHONY: all setup check test signoff demo corners halfstep pushing clean crossings ripple-frequencies model-record plots
 
 all: benches/parts/saw_bvd.spice
 
@@ -12,7 +12,7 @@ benches/parts/saw_bvd.spice: flosonic/saw_spice.py flosonic/resonator.py
 # python packages that the measurements, tests and layout scripts import
 PIP = -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore
 setup:
-	$(PYTHON) $(PIP) "numpy>=2.0" "scipy>=1.11" "pytest>=8"
+	$(PYTHON) $(PIP) "numpy>=2.0" "scipy>=1.11" "pytest>=8" "matplotlib>=3.8"
 	$(PYTHON_EXE) -c "import pya" 2>/dev/null || $(PYTHON_EXE) $(PIP) "klayout>=0.29"
 
 check: setup all layout test signoff
@@ -153,3 +153,19 @@ ripple-frequencies: all layout extracted
 	    $$mhz $$mhz $$mhz >> $(RIPPLE_FREQ)/ripple.toml; \
 	done
 	signoff sim $(RIPPLE_FREQ)/ripple.toml ripple_3 ripple_30 --corner ss_hot --samples 0 -j 2 --out $(RIPPLE_FREQ)/run
+
+# the model's frequency from -40 to 120 C at 1.08, 1.2 and 1.32 V at each corner, fitted by the model bench
+MODEL_RECORD = build/model_record
+model-record: all layout extracted
+	signoff sim signoff/flosonic.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out $(MODEL_RECORD)/run
+	$(PYTHON) -m flosonic.model record $(MODEL_RECORD)/run/spec/model $(MODEL_RECORD)/frequency.csv
+
+# the datasheet's plots in doc/plots, from runs of the extracted macro
+PLOTS = build/plots
+plots: model-record
+	signoff sim signoff/flosonic.toml loop --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out $(PLOTS)/loop
+	signoff sim signoff/flosonic.toml ramp ripple --corner ss_hot --samples 0 -j 2 --out $(PLOTS)/transient
+	ln -sfn transient $(PLOTS)/ramp
+	ln -sfn transient $(PLOTS)/ripple
+	$(PYTHON) doc/plots.py $(PLOTS) $(MODEL_RECORD)/frequency.csv
+	$(PYTHON_EXE) doc/layout_picture.py flosonic

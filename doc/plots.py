@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flosonic import loop, resonator  # noqa: E402
+from flosonic import loop  # noqa: E402
 from flosonic.data import read_table  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -94,13 +94,11 @@ def frequency_model(table):
         raise ValueError(f"{table}: no rows")
     fig, axes = figure(6.4, 4.0)
     for corner in CORNERS:
-        for supply in sorted({row["supply_v"] for row in rows if row["corner"] == corner}):
-            chosen = [row for row in rows if row["corner"] == corner and row["supply_v"] == supply]
-            temps = np.array([float(row["temp_c"]) for row in chosen])
-            shift = np.array([float(row["frequency_hz"]) / resonator.band(float(row["temp_c"]))[1] * 1e6 - 1e6
-                              for row in chosen])
-            axes.plot(temps, shift, label=f"{corner}, {float(supply):.2f} V")
-    axes.set(xlabel="Temperature (C)", ylabel="Frequency from fp(T) (ppm)",
+        for supply in sorted({row["vdd_v"] for row in rows if row["corner"] == corner}):
+            chosen = [row for row in rows if row["corner"] == corner and row["vdd_v"] == supply]
+            temps = [float(row["temp_c"]) for row in chosen]
+            axes.plot(temps, [float(row["ppm_from_fp"]) for row in chosen], label=f"{corner}, {float(supply):.2f} V")
+    axes.set(xlabel="Temperature (C)", ylabel="Frequency from the resonator's fp(T) (ppm)",
              title="Frequency model against temperature")
     axes.legend(fontsize=6, ncol=2)
     save(fig, "frequency_model.png", f"Verilog-A model, {table}")
