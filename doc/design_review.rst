@@ -11,7 +11,9 @@ not given to independent reviewers, so they stand here with the simulation that
 shows each case. R15 to R18 come from a review of the first cut, read as
 netlists and waveforms at the four corners. R19 and R20 record changes made
 while those findings were mended and the crossings were run, again with the
-simulation that shows each case.
+simulation that shows each case. R21 to R25 record the changes made while the
+rest of the macro was drawn and the model was built, with the run or test that
+shows each case. They were not given to independent reviewers either.
 
 .. list-table::
    :header-rows: 1
@@ -196,3 +198,56 @@ simulation that shows each case.
      - The replica's resistor is raised to about 26 kohm, which lifts the drains
        by about 45 mV at every corner.
      - ``make crossings`` (loop and latch at ss_bcs_hot and ff_hot_low_supply)
+   * - R21
+     - The buffer sits above the core and takes its supply, nbias and vcas from
+       below, so every line that feeds it separates one side of the gap under
+       it from the macro's edge. xp and xn cannot leave that gap on both sides
+       without crossing them.
+     - couples bias and supply lines into the resonator terminals
+     - xp and xn leave to the two side edges on Metal4, as mirror images of
+       equal length, each over a 2 um vss shield of Metal3. Every line that
+       crosses them runs on Metal2 under the shield.
+     - DRC and LVS of flosonic_open and flosonic, and every row of the macro
+       on the extraction of flosonic_open
+   * - R22
+     - Magic writes one instance per finger. The steady bench at tt on the
+       extracted core took 7 min 39 s this way and 1 min 57 s with the fingers
+       of each device as one instance, with the same figures, and the whole
+       macro has 200 fingers.
+     - the 30 minutes of CI
+     - ``flosonic.fingers`` merges the fingers that share model, terminals,
+       width and length into one instance with m, and signoff matches the
+       merged netlist against the schematic. A merged device draws one
+       mismatch sample for all its fingers, which overstates the mismatch of
+       wide devices.
+     - ``tests/test_fingers.py``, and the extracted key of every cell in
+       signoff/flosonic.toml
+   * - R23
+     - The preset released as a voltage on Cm, along a half cosine, stalled the
+       solver at ss_hot on the merged netlist for presets of 32 and 35.5 V.
+     - the steady and ripple benches void at a corner
+     - The operating point circulates the preset's current round Lm, with the
+       energy of Cm charged to the preset, and a current source hands it to
+       the branch over 100 ps. The circuit sees no step of voltage.
+     - ``tests/test_resonator.py`` (ring-down from the preset current), the
+       steady and ripple benches at every corner
+   * - R24
+     - Chp's phase lead (27 to 36 degrees, model fit) makes the loop's zero
+       phase differ from the frequency where the admittance across the
+       resonator is real. A model of that frequency would compare with a
+       figure that no row uses. This case was reasoned, not simulated.
+     - the model agreement row
+     - The model solves the loop's own phase condition with the resonator
+       loaded by the passive admittance and the pair's complex transconductance,
+       both taken from block simulations without the resonator.
+     - model bench (``model_agreement``), ``tests/test_model.py`` (the solver
+       against a direct search of the loop's zero phase)
+   * - R25
+     - A trim capacitor of twice its size still matches its schematic, pulls
+       the frequency about 200 ppm down and leaves it inside the band, so no
+       locked row sees it.
+     - unchecked frequency offset of the delivered macro
+     - The load capacitance from the model's fit is held between the 0.25 and
+       0.5 pF of the architecture's budget.
+     - ``load_capacitance``, and the planted fault
+       ``tests/faults/trim_capacitor_doubled.patch``
