@@ -76,7 +76,7 @@ def largest_window_average(t, v, start, width):
 
 
 def startup(t, vd, idd, temp_c, ramp_start=0.0, ramp_end=1e-6):
-    # the filter's edges are left out, and the final values come from the last 2 us before the end edge
+    # frequency and envelope leave out the filter's edges, the supply current uses the whole record
     first = t[0] + waveform.RAMP_EDGE_S
     end = t[-1] - waveform.RAMP_EDGE_S
     final_start = end - FINAL_S
