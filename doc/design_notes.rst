@@ -188,6 +188,16 @@ then started at ss_hot, at tt and at that crossing, with the default
 tolerances. The motional branch starts about a sixth of a period further on
 its cycle, which the settling run absorbs.
 
+The half cosine stalled again once the benches simulated the merged netlist
+of the next note. The steady bench at ss_hot stalled at presets of 32 and
+35.5 V, two of eleven tried, and a voltage released along a PWL ramp passed
+the settling runs but stalled at tt in the 7 ps measuring run. A voltage on
+Cm always steps the circuit's side of the branch. The operating point now
+circulates the preset's current, preset x sqrt(Cm/Lm), round Lm, which holds
+the energy of Cm charged to the preset, and a current source beside Lm hands
+it to the branch over 100 ps. The steady and ripple benches then ran at tt,
+ss_hot and ss_cold from the presets that their settling runs chose.
+
 Supply spur margin at ss_hot
 ----------------------------
 
@@ -269,6 +279,25 @@ l = 1 um, twice as wide, raised the supply transfer to the drains from 0.37 to
 0.44 at ss_hot, since their capacitance to the n-well outweighs their higher
 output resistance. A capacitor from vcm to vss cut the phase margin to 34 deg
 at ff_cold.
+
+Extracted run time
+------------------
+
+Magic writes one instance for each finger. The steady bench at tt took
+7 min 39 s on the extracted core this way, against 1 min 57 s with the fingers
+of each device merged into one instance with m, and the figures agreed in
+every digit printed. The whole macro has 200 fingers, so the benches now
+simulate ``make extracted``'s netlist, in which ``flosonic.fingers`` merges the
+fingers that share model, terminals, width and length and drops those with
+every terminal on one net. signoff matches it against the schematic.
+
+Merging into ng instead of m is not the same device. The kit's model divides
+its gate fringe capacitance by ng, so twelve fingers of 6 um gave 56 fF of gate
+capacitance as one ng = 12 device and 82 fF as twelve devices. The schematics,
+which draw their devices with ng, therefore understate the gate capacitance of
+the drawn fingers, and only the extraction carries the right figure. A merged
+device also draws one mismatch sample for all its fingers, which overstates
+the mismatch of a wide device in the mismatch rows.
 
 Split sources at their knee at a crossing
 -----------------------------------------
@@ -407,8 +436,10 @@ Large-signal pushing
 
 ``make pushing`` runs the steady bench at 1.08 and 1.32 V at each corner, at
 its 7 ps step and at 3.5 ps, and prints the frequency change that a reader of
-the temperature sees. The zero-phase pushing of the loop bench, the
-specification's figure, is given beside it from the last ``.ci/run``.
+the temperature sees. It ran once on the whole macro extracted (flosonic_open,
+fingers merged). The zero-phase pushing of the loop bench, the
+specification's figure, is given beside it from the same design's
+``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -419,37 +450,36 @@ specification's figure, is given beside it from the last ``.ci/run``.
      - Large-signal pushing, 3.5 ps
      - Zero-phase pushing
    * - tt
-     - 407.4441 MHz
-     - -7.84 ppm
-     - -7.84 ppm
-     - 0.50 ppm
+     - 407.4439 MHz
+     - -7.87 ppm
+     - -7.86 ppm
+     - 0.56 ppm
    * - ss_hot
-     - 404.5677 MHz
-     - -6.24 ppm
-     - -6.23 ppm
-     - 0.93 ppm
+     - 404.5675 MHz
+     - -6.50 ppm
+     - -6.49 ppm
+     - 0.88 ppm
    * - ss_cold
-     - 409.3964 MHz
-     - -9.46 ppm
-     - -9.47 ppm
-     - 4.44 ppm
+     - 409.3971 MHz
+     - -9.96 ppm
+     - -9.94 ppm
+     - 4.57 ppm
    * - ff_cold
-     - 409.4149 MHz
-     - -7.12 ppm
-     - -7.13 ppm
-     - 0.64 ppm
+     - 409.4147 MHz
+     - -7.02 ppm
+     - -7.01 ppm
+     - 0.68 ppm
 
-The oscillation that a reader sees falls by 6 to 9.5 ppm from 1.08 to 1.32 V,
-more than the zero-phase frequency moves and more than the 2.3 and 3.6 ppm
-that the first cut read at tt and ss_cold. The motional amplitude rises by
+The oscillation that a reader sees falls by 6.5 to 10 ppm from 1.08 to 1.32 V,
+more than the zero-phase frequency moves. The motional amplitude rises by
 about 40% across the range (from 26 to 36 V at ss_cold), which points to
 amplitude-dependent capacitance on xp and xn that the small-signal loop does
 not see, and no run has yet separated that cause. Halving the step moved the
-figure by at most 0.01 ppm. The steady envelope still grows by about 0.01 per
-us in these runs, a quarter of the settled limit. On the schematic alone, the
-same target read -6.5, -4.6, -8.2 and -6.3 ppm at tt, ss_hot, ss_cold and
-ff_cold, from a snapshot of the same commit. The specification's row holds
-the zero-phase figure, which stays the row's figure.
+figure by at most 0.015 ppm. With only the core extracted the same target read
+-7.84, -6.24, -9.46 and -7.12 ppm, so the wiring of the whole macro added at
+most 0.5 ppm. The specification's row holds the zero-phase figure, which stays
+the row's figure, and the large-signal figure stays inside both the 40 ppm
+row and the 15 ppm stretch row at every corner.
 
 Crossings
 ---------

@@ -1,0 +1,429 @@
+Flosonic 407 MHz SAW oscillator macro
+=====================================
+
+Flosonic sustains an off-chip SAW resonator near its parallel resonance at
+407.6 MHz and drives a 50 ohm antenna through an off-chip L-match. It is built
+for a wireless temperature-sensor chip on IHP SG13G2, in which the resonator is
+both the frequency reference and the sensor (-74 ppm/C), so the macro is
+designed to add as little frequency error of its own as possible. It runs from
+1.08 to 1.32 V and from -40 to 120 C, shares its rail with switching logic,
+needs no trim and no enable, and starts from every supply ramp.
+
+The sustaining circuit is an NMOS cross-coupled pair whose two branches have
+their own current sources, joined by a MIM capacitor Chp. The pair therefore
+shows a negative conductance only well above dc, so the resonator's 8 pF of
+static capacitance cannot latch it or pull it into a low-frequency mode. The
+technique follows Y. Zhu et al., "An Energy Autonomous 400 MHz Active Wireless
+SAW Temperature Sensor Powered by Vibration Energy Harvesting", Section IV.A.
+
+Block diagram
+-------------
+
+::
+
+  iref 20 uA --> bias -- nbias ------------------> core <---- pgate ---- cmfb
+                  | \--- vcmref ------------------------------------------> ^
+                  |                      xp      xn ---- vcm --------------/
+                  |                       |  SAW  |   resonator, off chip
+                  \--- nbias, vcas --> buffer <---/
+                                          | rfout
+                                  L-match, off chip --> 50 ohm antenna
+
+The bias block mirrors the 20 uA reference into the core's split sources, the
+OTA's tail and the buffer's tail, through an RC filter of 114 kHz because the
+reference returns to the rippled supply. It also gives the common-mode
+reference vcmref, a replica of the pair over its source, and the buffer's
+cascode bias vcas. Three quarters of each PMOS load in the core are biased
+from a fixed replica, and a five-transistor OTA drives the other quarter to
+hold the drains' common mode at vcmref. The buffer is a source-coupled NMOS
+pair with its own tail and cascodes, so the drains' common-mode ripple does
+not reach the antenna.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 48 30
+
+   * - Pin
+     - Type
+     - Function
+     - Layout
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+     - Metal2 strap along the right edge, x 68.5 to 71.5 um
+   * - vss
+     - ground
+     - Ground and substrate
+     - Metal2 strap along the left edge, x -71.5 to -68.5 um
+   * - iref
+     - input
+     - 20 uA reference current, sunk by the macro from a source on vdd
+     - Metal3, bottom edge at x = 7.5 um
+   * - xp, xn
+     - analog
+     - Resonator terminals, drains of the cross-coupled pair
+     - Metal4, left and right edges at y = 91.4 um, mirror images
+   * - rfout
+     - output
+     - Buffer output, to the L-match whose shunt inductor returns to vdd
+     - Metal3, top edge at x = -8 um
+
+Coordinates are from the macro's origin on the core's axis, with the macro
+from x = -73 to 73 um and y = -135 to 133.5 um.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Junction temperature
+     - -40
+     - 25
+     - 120
+     - C
+   * - Reference current into iref
+     -
+     - 20
+     -
+     - uA
+   * - Supply ripple at 10 MHz, for the spur below
+     -
+     -
+     - 20
+     - mV peak
+
+The characteristics below assume the resonator and the L-match of the
+application notes, a supply with 0.5 ohm of series resistance, and a reference
+of 20 uA with 1 Mohm and 1 pF beside it to vdd.
+
+Electrical characteristics
+--------------------------
+
+Minimum, typical and maximum are over the four corners of process, supply,
+temperature and passives (tt at 1.2 V and 25 C, ss at 1.08 V and 120 C, ss at
+1.08 V and -40 C, ff at 1.32 V and -40 C). The mismatch rows give the worst of
+20 fixed-seed samples at tt and at ss_cold, judged at three sigma about the
+mean. Every figure comes from the extracted layout of the whole macro (Magic,
+capacitance only) in ngspice, unless the source column says otherwise.
+
+Each figure names the bench of signoff/flosonic.toml that made it. The
+figures are those of ``.ci/run`` on a clean clone of the released commit (it
+runs ``signoff run`` on every configuration), and the worst case names its
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 8 14 17
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Bench, figure
+   * - Oscillation frequency, steady state
+     - 404.567
+     - 407.441
+     - 409.412
+     - MHz
+     -
+     - steady, ``f_hz``
+   * - Position in the resonator band, 0 at fs(T), 1 at fp(T)
+     - 0.956
+     - 0.958
+     - 0.961
+     -
+     - 0 to 1
+     - steady, ``band``
+   * - Zero-phase frequency of the loop, position in the band
+     - 0.964
+     - 0.969
+     - 0.975
+     -
+     - 0 to 1
+     - loop, ``zp_band``
+   * - Loop gain from dc to 40 MHz
+     - -14.10
+     - -13.05
+     - -12.38 (ff_cold)
+     - dB
+     - at most -10
+     - loop, ``lf_gain_db``
+   * - Loop gain at the zero-phase frequency
+     - 7.57 (ss_hot)
+     - 7.90
+     - 8.69
+     - dB
+     - at least 6
+     - loop, ``zp_gain_db``
+   * - Pushing of the zero-phase frequency, 1.08 to 1.32 V
+     - 0.56
+     - 0.56
+     - 4.57 (ss_cold)
+     - ppm
+     - at most 40 (15 stretch)
+     - loop, ``pushing_ppm``
+   * - Envelope growth within 10 us of a 1 us supply ramp
+     - 5711 (ss_hot)
+     - 6722
+     - 17193
+     - times
+     - at least 10
+     - ramp, ``growth``
+   * - Spur at carrier +-10 MHz, 20 mV peak of 10 MHz on the supply
+     - -65.3
+     - -62.0
+     - -57.2 (ss_hot)
+     - dBc
+     - at most -50
+     - ripple, ``spur_dbc``
+   * - Common-mode ripple on the drains, same condition
+     - 0.9
+     - 2.2
+     - 8.6
+     - mV peak
+     -
+     - ripple, ``cm_ripple_mv``
+   * - Output power into 50 ohm through the L-match
+     - -17.59 (ss_hot)
+     - -16.83
+     - -16.41
+     - dBm
+     - at least -20
+     - steady, ``pout_dbm``
+   * - Differential swing across xp and xn
+     - 0.46
+     - 0.62
+     - 0.63
+     - V peak
+     -
+     - steady, ``vd_peak_v``
+   * - Supply current, oscillating
+     - 1.253
+     - 1.303
+     - 1.344
+     - mA
+     - at most 1.4 at tt
+     - steady, ``idd_ma``
+   * - Common-mode loop phase margin
+     - 66.7 (ff_cold)
+     - 76.9
+     - 92.4
+     - deg
+     - at least 45
+     - cmfb, ``phase_margin_deg``
+   * - Common-mode loop gain at dc
+     - 33.6
+     - 45.2
+     - 48.2
+     - dB
+     -
+     - cmfb, ``dc_gain_db``
+   * - Drain offset after a start with a 60 mV gate offset or a 0.5 V kick
+     - 16.2
+     - 18.1
+     - 19.9 (ff_cold)
+     - mV
+     - at most 50
+     - latch, ``vd_end_mv``
+   * - Load capacitance across xp and xn, model fit
+     - 412
+     - 431
+     - 451 (ss_hot)
+     - fF
+     - 250 to 500
+     - model, ``cl_ff``
+   * - Loop gain from dc to 40 MHz, mismatch
+     -
+     - -13.59
+     - -12.27 (ss_cold)
+     - dB
+     - at most -10
+     - loop, three sigma
+   * - Loop gain at the zero-phase frequency, mismatch
+     - 7.82 (tt)
+     - 7.82
+     - 8.88
+     - dB
+     - at least 6
+     - loop, three sigma
+   * - Pushing, mismatch
+     -
+     - 0.24
+     - 6.34 (ss_cold)
+     - ppm
+     - at most 40
+     - loop, three sigma
+
+The supply current limit applies at tt only, and the other corners are given
+for reference. In the mismatch rows, Typ is the tt corner's three-sigma figure
+where the worst case lies at ss_cold. A merged transistor in the extracted
+netlist draws one mismatch sample for all of its fingers, which overstates
+the mismatch of wide devices.
+
+Each drawn block is also held to one row of its own, simulated with that
+block extracted and the others as schematics (signoff/flosonic_bias.toml,
+flosonic_cmfb.toml, flosonic_buffer.toml, flosonic_core.toml, and for the top
+levels flosonic_open.toml and flosonic_top.toml).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 10 26
+
+   * - Row
+     - Worst
+     - Unit
+     - Limit
+     - Configuration, bench
+   * - Split-source current change from 1.08 to 1.32 V, on a replica
+     - 1.11 (ss_cold)
+     - %
+     - at most 2
+     - flosonic_bias, bias
+   * - Common-mode loop phase margin, OTA extracted
+     - 69.2 (ff_cold)
+     - deg
+     - at least 45
+     - flosonic_cmfb, cmfb
+   * - Output power from a 0.5 V peak differential drive
+     - -17.61 (ss_hot)
+     - dBm
+     - at least -20
+     - flosonic_buffer, buffer
+   * - Core's conductance across xp and xn in the band
+     - -1.43 (ff_cold)
+     - mS
+     - at most -0.8
+     - flosonic_core, core
+   * - Common-mode loop phase margin, flosonic_open extracted
+     - 66.7 (ff_cold)
+     - deg
+     - at least 45
+     - flosonic_open, cmfb
+   * - Macro's conductance across xp and xn in the band
+     - -1.43 (ff_cold)
+     - mS
+     - at most -0.8
+     - flosonic_top, core
+
+Pushing
+-------
+
+The specification's pushing is the change of the small-signal loop's
+zero-phase frequency from 1.08 to 1.32 V. The oscillation that a reader of
+the temperature sees moves more, through capacitance that changes with the
+amplitude, and is recorded from settled steady runs at both ends of the
+supply (``make pushing``) beside the zero-phase figure.
+
+PUSHING
+
+Start-up
+--------
+
+STARTUP
+
+.. image:: plots/startup.png
+
+Frequency against temperature
+-----------------------------
+
+The Verilog-A model (model/flosonic_frequency.va) gives the loop's zero-phase
+frequency against temperature and supply. It is the resonator of the
+application notes loaded by the sustaining circuit's passive admittance
+G + j w C and by the pair's transconductance, whose phase lead phi comes from
+Chp. C, G and phi are fitted at each corner from AC simulations of the
+extracted macro without the resonator, at seven temperatures from -40 to
+120 C and at 1.08, 1.2 and 1.32 V. The model agrees with the extracted loop
+within MODEL_ERROR at every corner, against a limit of 10 ppm.
+
+MODEL
+
+.. image:: plots/frequency_model.png
+
+Loop gain and supply spur
+-------------------------
+
+.. image:: plots/loop_gain.png
+
+The loop gain stays near Chp/(C0 + CL) from dc to 40 MHz, set by capacitor
+ratios and not by the transistors. In the band it peaks near the parallel
+resonance of the corner's temperature.
+
+.. image:: plots/ripple_spectrum.png
+
+Under 20 mV of 10 MHz supply ripple the sidebands at the carrier plus and
+minus 10 MHz come from amplitude modulation, and the spectrum is taken after
+5 us from a preset state.
+
+Application notes
+-----------------
+
+The resonator of every bench is a Butterworth-Van Dyke model with the values
+below, derived at full precision from C0 = 8 pF, a parallel resonance of
+407.6 MHz with 2685 ohm there, and Q = 2950. Every frequency scales by
+(1 - 74 ppm/C x (T - 25 C)), so Lm carries tc1 = 148 ppm/C and tc2 =
+1.6428e-8 referred to 25 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+   * - C0
+     - 8 pF
+   * - Cm
+     - 150.530 fF
+   * - Lm
+     - 1.031916 uH
+   * - Rm
+     - 0.887541 ohm
+   * - Series resonance at 25 C
+     - 403.8185 MHz
+
+Each femtofarad across xp and xn pulls the frequency by about 1.07 ppm, so the
+resonator's traces should add little and equal capacitance to both pins.
+
+The L-match transforms the 50 ohm antenna to about 600 ohm at rfout. Its
+values are fixed at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+   * - Shunt inductor from rfout to vdd
+     - 74.7 nH, with 9.565 ohm of series loss for a Q of 20 at 407.6 MHz
+   * - Series capacitor from rfout to the antenna
+     - 2.15 pF
+
+The reference current must be 20 uA. The split sources, the OTA and the
+buffer tail scale with it, and the output power and the loop gain with them.
+The macro filters the reference, so a reference that returns to the rippled
+supply is allowed.
+
+Layout
+------
+
+LAYOUT
+
+.. image:: plots/layout.png
+
+Open rows
+---------
+
+OPEN
