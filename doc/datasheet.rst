@@ -249,30 +249,30 @@ corner.
      - 250 to 500
      - model, ``cl_ff``
    * - Loop gain from dc to 40 MHz, mismatch
-     -
      - -13.59
+     -
      - -12.27 (ss_cold)
      - dB
      - at most -10
      - loop, three sigma
    * - Loop gain at the zero-phase frequency, mismatch
      - 7.82 (tt)
-     - 7.82
+     -
      - 8.88
      - dB
      - at least 6
      - loop, three sigma
    * - Pushing, mismatch
-     -
      - 0.24
+     -
      - 6.34 (ss_cold)
      - ppm
      - at most 40
      - loop, three sigma
 
 The supply current limit applies at tt only, and the other corners are given
-for reference. In the mismatch rows, Typ is the tt corner's three-sigma figure
-where the worst case lies at ss_cold. A merged transistor in the extracted
+for reference. The mismatch rows give the lowest and highest of the mean minus
+and plus three sigma at tt and ss_cold. A merged transistor in the extracted
 netlist draws one mismatch sample for all of its fingers, which overstates
 the mismatch of wide devices.
 
@@ -330,7 +330,34 @@ the temperature sees moves more, through capacitance that changes with the
 amplitude, and is recorded from settled steady runs at both ends of the
 supply (``make pushing``) beside the zero-phase figure.
 
-PUSHING
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Zero-phase pushing (loop)
+     - Large-signal pushing, 7 ps (steady)
+     - Large-signal pushing, 3.5 ps (steady)
+   * - tt
+     - 0.56 ppm
+     - -7.87 ppm
+     - -7.86 ppm
+   * - ss_hot
+     - 0.88 ppm
+     - -6.50 ppm
+     - -6.49 ppm
+   * - ss_cold
+     - 4.57 ppm
+     - -9.96 ppm
+     - -9.94 ppm
+   * - ff_cold
+     - 0.68 ppm
+     - -7.02 ppm
+     - -7.01 ppm
+
+The zero-phase figures come from the loop bench, the large-signal figures
+from ``make pushing`` (steady bench at each end of the supply, extracted
+macro). Both stay inside the 40 ppm limit and the 15 ppm stretch goal at every
+corner. The large-signal figure is signed, from 1.08 to 1.32 V.
 
 Start-up
 --------
@@ -349,9 +376,51 @@ G + j w C and by the pair's transconductance, whose phase lead phi comes from
 Chp. C, G and phi are fitted at each corner from AC simulations of the
 extracted macro without the resonator, at seven temperatures from -40 to
 120 C and at 1.08, 1.2 and 1.32 V. The model agrees with the extracted loop
-within MODEL_ERROR at every corner, against a limit of 10 ppm.
+within 0.27 ppm at every corner, against a limit of 10 ppm.
 
-MODEL
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error against the loop (ppm)
+     - Slope added to -74 ppm/C (ppm/C)
+     - C (fF)
+     - G (uS)
+     - phi (deg)
+   * - tt
+     - 0.14
+     - -0.131
+     - 431
+     - 350
+     - 31.7
+   * - ss_hot
+     - 0.20
+     - -0.159
+     - 451
+     - 368
+     - 27.3
+   * - ss_cold
+     - 0.27
+     - -0.159
+     - 448
+     - 354
+     - 30.9
+   * - ff_cold
+     - 0.12
+     - -0.142
+     - 412
+     - 344
+     - 35.9
+
+The figures come from the model bench (``error_ppm``, ``added_slope_ppm_c``,
+``cl_ff``, ``gl_us``, ``phi_deg``). The added slope is the least-squares slope
+of the model's frequency relative to the resonator's own from -40 to 120 C
+at the corner's supply. ss_hot and ss_cold share one fit, which is why their
+slopes agree. The macro thus adds -0.13 to -0.16 ppm/C to the resonator's
+-74 ppm/C, 0.2% of the sensor's slope. The plot below comes from
+``make model-record``, the model from -40 to 120 C at 1.08, 1.2 and 1.32 V at
+each corner, and gives the frequency relative to the resonator's parallel
+resonance at the same temperature.
 
 .. image:: plots/frequency_model.png
 
@@ -419,11 +488,42 @@ supply is allowed.
 Layout
 ------
 
-LAYOUT
+The macro is drawn from the kit's PCells, one KLayout script a cell in
+layout/, and measures 146 um by 268.5 um (39,201 um2). The core is in the
+middle, the bias below it, the OTA to its left and the buffer above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Matching
+   * - flosonic_core
+     - 37.7 x 89.4
+     - Pair and split sources interdigitated in common centroid with dummies,
+       Chp, Cl and Cpf stacked over them, loads and sense resistors mirrored
+   * - flosonic_bias
+     - 102 x 131
+     - NMOS mirror and its references in one row of one orientation with
+       dummies, PMOS mirror in one row, all under the 6 pF filter capacitor
+   * - flosonic_cmfb
+     - 42.5 x 25
+     - Input pair ABBA and PMOS mirror in common centroid, with dummies
+   * - flosonic_buffer
+     - 48 x 40.1
+     - Pair and cascodes as mirror halves about the axis of xp and xn
+   * - flosonic_open, flosonic
+     - 146 x 268.5
+     - xp and xn as mirror images to the two side edges, each over a vss
+       shield under which the supply and bias lines cross
+
+Every cell has zero DRC errors in the kit's KLayout deck and matches its
+schematic in LVS.
 
 .. image:: plots/layout.png
 
 Open rows
 ---------
 
-OPEN
+The capless regulator for the core is not designed yet and is the only item
+open. Every row of the specification is met on the extracted macro.

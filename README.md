@@ -29,23 +29,26 @@ Sensor Powered by Vibration Energy Harvesting", Section IV.A.
 | Cell | Contents | Ports |
 |---|---|---|
 | flosonic_bias | Reference diode with an rhigh ripple filter to nbias, PMOS reference, pair replica over 26 kohm for vcmref, cascode bias with a second filter | vdd vss iref nbias vcmref vcas |
-| flosonic_core | Cross-coupled pair M1 and M2 at 300 uA each, split sources, Chp of 1.8 pF, loads split into a fixed part and a part on pgate, cascoded fixed-load bias with 2 pF, 2.5 kohm rppd sense resistors, CL trim capacitor. Drawn | vdd vss xp xn ga gb nbias pgate vcm |
+| flosonic_core | Cross-coupled pair M1 and M2 at 300 uA each, split sources, Chp of 1.8 pF, loads split into a fixed part and a part on pgate, cascoded fixed-load bias with 2 pF, 2.5 kohm rppd sense resistors, CL trim capacitor | vdd vss xp xn ga gb nbias pgate vcm |
 | flosonic_cmfb | Five-transistor OTA at 60 uA comparing vcm with vcmref, Miller-compensated onto vcm | vdd vss vcm vcmref nbias pgate |
 | flosonic_buffer | Source-coupled NMOS pair with its own tail and cascodes, one cascode drain on rfout | vdd vss xp xn nbias vcas rfout |
 | flosonic_open | The four blocks with the probe points ga, gb and pgate_ota left open | vdd vss iref xp xn ga gb pgate_ota pgate rfout |
 | flosonic | The delivered macro, flosonic_open with ga on xn, gb on xp and pgate_ota on pgate | vdd vss iref xp xn rfout |
 
+Every cell is drawn. The datasheet, doc/datasheet.rst, gives the pins, the
+operating conditions, the electrical characteristics, the application notes
+and the layout.
+
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone on 2026-12-22 (two
-runs, on the last two design commits, gave the same figures),
-which runs `signoff run` on signoff/flosonic.toml and on
-signoff/flosonic_core.toml. The core is drawn, and every bench simulates its
-layout as extracted by Magic (capacitance only). The bias, the OTA, the buffer
-and the wiring between the blocks are still their schematics with estimated
-wire loads. The worst case is over the four corners (tt, ss_hot, ss_cold,
-ff_cold) or over 20 fixed-seed mismatch samples at three sigma, and the margin
-is the worst case's distance from the limit.
+Every figure below comes from `.ci/run` on a clean clone on 2026-12-22, which
+runs `signoff run` on every configuration in signoff/. Every bench of
+signoff/flosonic.toml simulates the whole macro as drawn and extracted by
+Magic (capacitance only), flosonic_open with the fingers of each transistor
+merged by `make extracted`, and flosonic's three straps as its schematic above
+it. The worst case is over the four corners (tt, ss_hot, ss_cold, ff_cold) or
+over 20 fixed-seed mismatch samples at three sigma, and the margin is the
+worst case's distance from the limit.
 
 | Row | Limit | tt | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -54,71 +57,74 @@ is the worst case's distance from the limit.
 | Loop gain from dc to 40 MHz | at most -10 dB | -13.1 dB | -12.4 dB | ff_cold | 2.4 dB | met |
 | Loop gain at the zero-phase frequency | at least 6 dB | 7.9 dB | 7.6 dB | ss_hot | 1.6 dB | met |
 | Zero-phase frequency in the band | 0 to 1 | 0.969 | 0.975 | ff_cold | 0.025 | met |
-| Pushing, 1.08 to 1.32 V | at most 40 ppm | 0.5 ppm | 4.4 ppm | ss_cold | 35.6 ppm | met, and the 15 ppm stretch row |
+| Pushing, 1.08 to 1.32 V | at most 40 ppm | 0.6 ppm | 4.6 ppm | ss_cold | 35.4 ppm | met, and the 15 ppm stretch row |
 | Envelope growth within 10 us of a supply ramp | at least 10x | 6700x | 5700x | ss_hot | a factor of 570 | met |
-| Spur at carrier +-10 MHz, 20 mV ripple at 10 MHz | at most -50 dBc | -64.3 dBc | -58.2 dBc | ss_hot | 8.2 dB | met |
-| Output power into 50 ohm | at least -20 dBm | -16.8 dBm | -17.5 dBm | ss_hot | 2.5 dB | met |
+| Spur at carrier +-10 MHz, 20 mV ripple at 10 MHz | at most -50 dBc | -62.0 dBc | -57.2 dBc | ss_hot | 7.2 dB | met |
+| Output power into 50 ohm | at least -20 dBm | -16.8 dBm | -17.6 dBm | ss_hot | 2.4 dB | met |
 | Supply current, tt only | at most 1.4 mA | 1.30 mA | 1.30 mA | tt | 0.10 mA | met |
-| CMFB phase margin | at least 45 deg | 76 deg | 66 deg | ff_cold | 21 deg | met |
-| Loop gain dc to 40 MHz, mismatch | at most -10 dB | -12.6 dB | -12.1 dB | ss_cold | 2.1 dB | met |
+| CMFB phase margin | at least 45 deg | 77 deg | 67 deg | ff_cold | 22 deg | met |
+| Loop gain dc to 40 MHz, mismatch | at most -10 dB | -12.6 dB | -12.3 dB | ss_cold | 2.3 dB | met |
 | Zero-phase gain, mismatch | at least 6 dB | 7.8 dB | 7.8 dB | tt | 1.8 dB | met |
-| Pushing, mismatch | at most 40 ppm | 1.1 ppm | 7.1 ppm | ss_cold | 32.9 ppm | met |
-| Model against the zero-phase frequency | at most 10 ppm | | | | | not built, pending |
+| Pushing, mismatch | at most 40 ppm | 0.9 ppm | 6.3 ppm | ss_cold | 33.7 ppm | met |
+| Model against the zero-phase frequency | at most 10 ppm | 0.14 ppm | 0.27 ppm | ss_cold | 9.7 ppm | met |
 | Drain offset after a latch attempt (own row) | at most 50 mV | 18.1 mV | 19.9 mV | ff_cold | 30.1 mV | met |
-| Core's differential conductance in the band (own row, core alone) | at most -0.8 mS | -1.48 mS | -1.43 mS | ff_cold | 0.63 mS | met |
+| Load capacitance across xp and xn, model fit (own row) | 250 to 500 fF | 431 fF | 451 fF | ss_hot | 49 fF | met |
 
 The last two rows are the project's own. The latch bench ramps the supply with
 a 60 mV gate offset of either sign, which offsets the drains by more than three
 sigma of the loop bench's 20 mismatch samples, and releases a 0.5 V kick of
 either sign. A pair that found a second dc state would hold hundreds of
-millivolts there. The core's row comes from signoff/flosonic_core.toml, which
-also holds the core to zero DRC errors and an LVS match. Its bench drives the
-extracted core alone, biased by the bias and OTA schematics and loaded by the
-buffer and the L-match, and reads the admittance across xp and xn from 400 to
-410.5 MHz. At least 0.8 mS is twice the conductance of the resonator's 2.5
-kohm at the top of the band, the 6 dB of the zero-phase gain row. The drawn
-core measures 37.7 um by 89.4 um.
+millivolts there. The load capacitance is the C of the model's fit at the
+corner, and its limits are the 0.25 to 0.5 pF of the architecture's budget.
 
-The supply spur on the schematic alone, with the core not extracted, is
-given in the design notes with the run that made it.
+Each drawn cell also has a configuration of its own (kind analog), which holds
+it to zero DRC errors, an LVS match and one row simulated with that cell
+extracted and the rest as schematics. Every one ends with SIGNOFF PASS.
+
+| Configuration | Row | Limit | Worst | Where |
+|---|---|---|---|---|
+| flosonic_bias | Split-source current change from 1.08 to 1.32 V, on a replica | at most 2% | 1.11% | ss_cold |
+| flosonic_cmfb | CMFB phase margin with the OTA extracted | at least 45 deg | 69.2 deg | ff_cold |
+| flosonic_buffer | Output power from a 0.5 V peak differential drive | at least -20 dBm | -17.6 dBm | ss_hot |
+| flosonic_core | Core's conductance across xp and xn in the band | at most -0.8 mS | -1.43 mS | ff_cold |
+| flosonic_open | CMFB phase margin, broken at pgate_ota and pgate | at least 45 deg | 66.7 deg | ff_cold |
+| flosonic_top | Macro's conductance across xp and xn in the band (cell flosonic) | at most -0.8 mS | -1.43 mS | ff_cold |
+
+At least 0.8 mS is twice the conductance of the resonator's 2.5 kohm at the
+top of the band, the 6 dB of the zero-phase gain row. The macro measures
+146 um by 268.5 um (39,201 um2).
 
 The pushing row holds the zero-phase frequency of the small-signal loop. The
 oscillation that a reader of the temperature sees moves more. Settled steady
-runs at 1.08 and 1.32 V (`make pushing`, core extracted, 7 ps and 3.5 ps steps)
-read -7.8 ppm at tt, -6.2 ppm at ss_hot, -9.5 ppm at ss_cold and -7.1 ppm at
-ff_cold, beside the 0.5 to 4.4 ppm of the table.
+runs at 1.08 and 1.32 V (`make pushing`, whole macro extracted, 7 ps and
+3.5 ps steps) read -7.9 ppm at tt, -6.5 ppm at ss_hot, -10.0 ppm at ss_cold
+and -7.0 ppm at ff_cold, beside the 0.6 to 4.6 ppm of the table.
 
-Two planted faults show that the configurations catch a designer's slip. The
-first, tests/faults/gate_straps_swapped.patch, swaps the two gate straps of
-flosonic, so that each pair device is a diode on its own drain and nothing
-sustains the resonator. The steady measurement then finds no settled carrier
-and the function row gets no value. A whole run counts a missing value as an
-error rather than a missed row, so the fault runs the steady bench at tt
-through `signoff sim` and reads the function row's verdict. The second,
-tests/faults/core_layout_drain_typo.patch, is a typo in the core's layout
-script that puts two fingers of M2 on xp, and LVS catches it.
+Three planted faults show that the configurations catch a designer's slip.
+tests/faults/gate_straps_swapped.patch swaps the two gate straps of flosonic,
+so that each pair device is a diode on its own drain and nothing sustains the
+resonator. The steady measurement then finds no settled carrier and the
+function row gets no value. A whole run counts a missing value as an error
+rather than a missed row, so the fault runs the steady bench at tt through
+`signoff sim` and reads the function row's verdict.
+tests/faults/trim_capacitor_doubled.patch draws and netlists the trim
+capacitor Cl twice as long, so the layout still matches its schematic and the
+frequency moves about 200 ppm while staying in the band. The load capacitance
+row catches it (594 to 673 fF). tests/faults/core_layout_drain_typo.patch is a
+typo in the core's layout script that puts two fingers of M2 on xp, and LVS
+catches it.
 
-The last `.ci/run` on a clean clone took 32 minutes on
-eight cores with nothing else running: 18 minutes for the macro's rows, 14 for
-the planted circuit fault, which runs the steady bench at tt on a clean copy
-and on the patched one, and 15 seconds for the core's configuration. Each
-transient run takes one core. With eight running at once a steady run took 8.0
-to 8.5 minutes, a ramp 7.1 to 7.6 minutes and a ripple run 8.2 to 9.8
-minutes, inside the 10 minutes a run that the architecture allows. The same
-ripple run on the schematic took 2 to 3 minutes, so the extracted core's
-parasitic capacitors, together with the 4 us settling run, set the run time.
+RUNTIME
 
-Everything not met or not built is listed in `signoff/pending`, which includes
-the model, the layout of the bias, the OTA, the buffer and the top level, the
-planted fault that moves a model figure, the datasheet and the capless
-regulator. Three tests of the resonator part are kept as known misses
-(`xfail`). They compare the resonator's zero-phase crossings with the lossless
-resonances tabled in the Resonator section of the Flosonic architecture, from
-which the crossings sit 3.05 ppm inside, and a second test that allows for that
-shift passes.
+Nothing of the specification is open but the capless regulator, the one row
+of `signoff/pending`. Three tests of the resonator part are kept as known
+misses (`xfail`). They compare the resonator's zero-phase crossings with the
+lossless resonances tabled in the Resonator section of the Flosonic
+architecture, from which the crossings sit 3.05 ppm inside, and a second test
+that allows for that shift passes.
 
-The large-signal pushing, the crossing runs and the half-step runs are
-recorded in the design notes.
+The large-signal pushing, the crossing runs, the half-step runs and the
+start-up record are in the design notes.
 
 ## Getting started
 
@@ -130,18 +136,21 @@ missing.
 
 ```
 make demo     # the macro at tt from a supply ramp: prints f_hz, pout_dbm and idd_ma
-make check    # unit tests, the core's layout, then signoff run on both configurations
+make check    # unit tests, every layout, then signoff run on every configuration
 ```
 
 `make demo` takes about eight minutes on one core. It starts the resonator
 near its settled amplitude, ramps the supply over 1 us and measures from 3.5 to
 4 us, while the bias is still settling (see the design notes on the supply
 current after a ramp). `.ci/run` installs the system packages that are
-missing and then runs `make check`. `make layout` writes the core's GDS to
-build/gds from layout/flosonic_core.py.
+missing and then runs `make check`. `make layout` writes every cell's GDS to
+build/gds from its script in layout/, and `make extracted` writes the
+extraction of flosonic_open that the benches simulate, with the fingers of
+each transistor merged.
 
 While designing, `make corners BENCH=loop` runs one bench at the four corners.
-Four records are too long for CI and are kept in the design notes:
+These records are too long for CI and are kept in the design notes and the
+datasheet:
 
 | Target | Runs |
 |---|---|
@@ -149,10 +158,12 @@ Four records are too long for CI and are kept in the design notes:
 | `make pushing` | settled steady runs at 1.08 and 1.32 V at the four corners, at the steady step and at half of it |
 | `make crossings` | loop, cmfb, latch and steady at six crossings of process, supply, temperature and passives |
 | `make ripple-frequencies` | the ripple bench at 3 and 30 MHz of ripple at ss_hot |
+| `make model-record` | the model's frequency from -40 to 120 C at 1.08, 1.2 and 1.32 V at each corner, in build/model_record/frequency.csv |
+| `make plots` | the datasheet's plots in doc/plots, from loop, ramp and ripple runs and the model record |
 
 `signoff` is the project's sign-off tool and must be installed. It runs the
 benches at the four corners and the mismatch samples, and holds each figure to
-the specification. For the drawn core it also runs DRC, LVS and extraction.
+the specification. For every drawn cell it also runs DRC, LVS and extraction.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which `make check` prints before the runs.
@@ -162,7 +173,9 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 The pair runs at 300 uA a side with about 5 mS of transconductance. Chp of
 1.8 pF holds the loop gain from about 3 MHz to 40 MHz at the ratio of Chp to
 C0 + CL, about -13 dB, and a MIM capacitor across the drains sets CL near
-0.3 pF so that the zero-phase frequency stays inside the band at every corner. The split sources are wide and long (144 um at 2 um) because
+0.3 pF so that the zero-phase frequency stays inside the band at every corner.
+With the gate loading and the wiring, the load across the resonator comes to
+0.41 to 0.45 pF in the model's fit. The split sources are wide and long (144 um at 2 um) because
 their output resistance sets the loop gain at dc.
 
 Six of the nine fingers of each PMOS load are biased from a fixed replica and
@@ -191,18 +204,33 @@ rppd, which gives the split sources 0.26 V. At ss with bcs resistors and
 120 C, 22 kohm left them at their saturation voltage.
 
 Every MOS takes its junction areas and perimeters from the kit's subcircuit,
-which computes them from w and ng when none are given. The core is drawn, and
-every bench simulates its extraction by Magic. The bias, the OTA, the buffer
-and the wiring between the blocks are still schematic, and flosonic_open's
-long nets carry the kit's cparasitic as an estimate of their wiring.
+which computes them from w and ng when none are given. Every cell is drawn,
+and every bench of signoff/flosonic.toml simulates Magic's extraction of
+flosonic_open.
 
-The core's layout is one KLayout script, layout/flosonic_core.py, which places
-the kit's PCells and draws the wiring for this cell alone. The pair is a row
+Each cell's layout is one KLayout script in layout/, which places the kit's
+PCells and draws the wiring for that cell alone, with the shapes they share in
+layout/parts.py. In the core The pair is a row
 of islands in the pattern A BB AA BB AA BB A with a dummy at each end, and the
 split sources are four rows of interdigitated fingers in common centroid with
 dummy fingers. Chp, Cl and Cpf are MIM capacitors stacked over the devices.
 The loads and the sense resistors are mirrored about the cell's axis, and xp
-and xn run as a symmetric pair of Metal3 columns.
+and xn run as a symmetric pair of Metal3 columns. The bias block's mirror and
+its references lie in one row at one orientation under its filter capacitor,
+the OTA's input pair and mirror are in common centroid, and the buffer's pair
+and cascodes are mirror halves about the axis of xp and xn. flosonic_open
+places the four blocks' GDS, with the bias below the core, the OTA to its left
+and the buffer above it, and draws the wiring between them. xp and xn run up
+to the buffer's inputs and out to the two side edges as mirror images, each
+over a vss shield, because the buffer's supply and bias lines must cross one
+side of them. flosonic adds the three straps.
+
+The Verilog-A model, model/flosonic_frequency.va, gives the loop's zero-phase
+frequency against temperature and supply. It loads the resonator with the
+sustaining circuit's passive admittance and the pair's transconductance,
+whose phase lead comes from Chp, and the model bench fits them at each
+corner from AC simulations of the extracted macro without the resonator,
+compiles the module with OpenVAF and compares it with the loop.
 
 The review of the plan, with the test that covers each finding, is in
 doc/design_review.rst. Each design failure met so far, with its cause and fix,
@@ -214,8 +242,9 @@ is in doc/design_notes.rst.
 |---|---|
 | cells | One SPICE subcircuit for each cell, with the reason for each size beside the device |
 | benches | Plain ngspice decks, one for each bench, the off-chip bench parts in benches/parts, and the crossing corners with their table script |
-| flosonic | Measurements in Python (numpy and scipy), and the resonator definition that generates benches/parts/saw_bvd.spice |
-| layout | One KLayout Python script for each drawn cell, from the kit's PCells |
-| signoff | The configurations of the macro and of the core, the locked limits and the pending list |
+| flosonic | Measurements in Python (numpy and scipy), the model bench, the merging of extracted fingers, and the resonator definition that generates benches/parts/saw_bvd.spice |
+| model | The Verilog-A frequency model |
+| layout | One KLayout Python script for each cell, from the kit's PCells, and the shapes they share |
+| signoff | The configurations of the macro and of each drawn cell, the locked limits and the pending list |
 | tests | Unit tests of the measurements and of the bench parts, test cases, and the planted faults in tests/faults |
-| doc | Design review, design notes |
+| doc | Datasheet with its plots and the scripts that draw them, design review, design notes |
