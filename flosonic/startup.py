@@ -93,7 +93,7 @@ def startup(t, vd, idd, temp_c, ramp_start=0.0, ramp_end=1e-6):
     rate = np.polyfit(grid[final], np.log(envelope[final]), 1)[0]
     waveform.check_settled(rate, "startup")
 
-    # the trapezoidal rule lowers every frequency alike, by (w h)^2/12 or about 900 ppm at the bench's 40 ps,
+    # the trapezoidal rule lowers every frequency alike, by several hundred ppm at the bench's 40 ps,
     # so a settling time relative to the run's own final frequency is fair at that step
     crossings = rising_zeros(grid, filtered)
     crossings = crossings[(crossings >= first) & (crossings <= end)]
