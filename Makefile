@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup check test signoff demo corners halfstep pushing clean crossings ripple-frequencies model-record plots
+.PHONY: all setup check test signoff demo corners halfstep pushing clean crossings ripple-frequencies model-record plots startup
 
 all: benches/parts/saw_bvd.spice
 
@@ -169,3 +169,20 @@ plots: model-record
 	ln -sfn transient $(PLOTS)/ripple
 	$(PYTHON) doc/plots.py $(PLOTS) $(MODEL_RECORD)/frequency.csv
 	$(PYTHON_EXE) doc/layout_picture.py flosonic
+
+# the ramp bench stretched to 20 us with the supply current, for the datasheet's start-up figures
+STARTUP = build/startup
+STARTUP_OUT ?= $(STARTUP)/run
+startup: all layout extracted
+	mkdir -p $(STARTUP)
+	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#parts/#$(CURDIR)/benches/parts/#' \
+	    -e 's#^tran 40p 10u 0 40p$$#tran 40p 20u 0 40p#' \
+	    -e 's#^save v(xp) v(xn)$$#save v(xp) v(xn) i(vsup)#' \
+	    -e 's#^wrdata ramp.txt vd$$#let idd = -i(vsup)\nwrdata startup.txt vd idd#' \
+	    benches/ramp.sp > $(STARTUP)/startup.sp
+	test $$(grep -Ec '^(tran 40p 20u 0 40p|save v\(xp\) v\(xn\) i\(vsup\)|wrdata startup.txt vd idd)$$' $(STARTUP)/startup.sp) -eq 3 || \
+	  { echo "benches/ramp.sp: no 10 us transient, save or wrdata line to replace" >&2; exit 1; }
+	sed -n '1,/^\[spice\]/p' signoff/flosonic.toml > $(STARTUP)/startup.toml
+	sed -n '/^options/p' signoff/flosonic.toml >> $(STARTUP)/startup.toml
+	printf '[[bench]]\nname = "startup"\ndeck = "$(STARTUP)/startup.sp"\npost = "python3 -m flosonic.startup"\n' >> $(STARTUP)/startup.toml
+	signoff sim $(STARTUP)/startup.toml startup --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out $(STARTUP_OUT)

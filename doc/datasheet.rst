@@ -362,7 +362,49 @@ corner. The large-signal figure is signed, from 1.08 to 1.32 V.
 Start-up
 --------
 
-STARTUP
+The macro starts from its own noise on every supply ramp. From a 1 us ramp the
+differential envelope grows at least 5700 times within 10 us (ramp bench,
+``growth``, worst at ss_hot, against a limit of 10). ``make startup`` runs the
+same start for 20 us at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Unit
+   * - Amplitude at 90% of its final value
+     - 11.3
+     - 11.6
+     - 9.7
+     - 11.9
+     - us
+   * - Frequency within 10 ppm of its final value
+     - 11.6
+     - 12.0
+     - 10.3
+     - 12.4
+     - us
+   * - Start-up supply current, largest 100 ns mean
+     - 1.65
+     - 1.50
+     - 1.61
+     - 1.77
+     - mA
+   * - Supply current after start-up
+     - 1.29
+     - 1.24
+     - 1.28
+     - 1.33
+     - mA
+
+Times are from the start of the supply ramp. The start-up current peaks
+within 0.7 us after the ramp, while the bias filters charge and the
+common-mode loop slews, and the supply must deliver it. The plot shows the
+envelope from the ramp bench at ss_hot, the slowest corner at 10 us.
 
 .. image:: plots/startup.png
 

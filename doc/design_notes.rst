@@ -330,8 +330,9 @@ Half-step runs
 ``make halfstep`` runs steady, ramp and ripple at tt with half their time
 step, in the settling runs too, and ``make halfstep HALF_CORNERS=ss_hot
 HALF_RUN=ripple`` runs the ripple bench at ss_hot, where the spur is worst.
-The trapezoidal rule lowers the resonance by (w h)^2/12, 27 ppm (0.003 of the
-band) at the steady bench's 7 ps.
+Both ran on the whole macro extracted. The trapezoidal rule lowers the
+resonance by (w h)^2/12, 27 ppm (0.003 of the band) at the steady bench's
+7 ps.
 
 .. list-table::
    :header-rows: 1
@@ -346,54 +347,104 @@ band) at the steady bench's 7 ps.
      - tt
      - 7 ps
      - 0.9581
-     - 0.9603
+     - 0.9602
      - 0.0042
    * - ``steady.pout_dbm``
      - tt
      - 7 ps
-     - -16.80
-     - -16.80
+     - -16.83
+     - -16.83
      - 0.32
    * - ``steady.idd_ma``
      - tt
      - 7 ps
-     - 1.3034
-     - 1.3034
+     - 1.3033
+     - 1.3033
      - 0.010
    * - ``ramp.growth``
      - tt
      - 40 ps
-     - 6716
-     - 9863
+     - 6722
+     - 9854
      - a factor of 1.9
    * - ``ripple.spur_dbc``
      - tt
      - 40 ps
-     - -64.26
-     - -64.18
-     - 1.43
+     - -61.99
+     - -62.03
+     - 1.20
    * - ``ripple.spur_dbc``
      - ss_hot
      - 40 ps
-     - -58.23
-     - -58.78
-     - 0.82
+     - -57.21
+     - -57.27
+     - 0.72
 
-The run at half the step for the ripple bench at tt comes from ``make
-halfstep`` on a snapshot of the same commit, since the run in the main tree was
-stopped before its end. Every change is under a tenth of its margin. The
-growth margin is taken on a log scale, since growth is a ratio of amplitudes,
-and a tenth of it is a tenth of its decades.
+Every change is under a tenth of its margin. The growth margin is taken on a
+log scale, since growth is a ratio of amplitudes, and a tenth of it is a tenth
+of its decades.
 
 ``steady.band`` at tt agrees with ``loop.zp_band`` at tt within 0.011 (0.958
 against 0.969), against the 0.02 that the plan allows. The gap grew from
 0.005 in the first cut, when the steady window still read a growing envelope.
 
+Start-up
+--------
+
+``make startup`` runs the ramp bench stretched to 20 us, with the supply
+current beside the differential voltage, at the four corners on the whole
+macro extracted, and ``flosonic.startup`` reads the time at which the envelope
+first reaches 90% of its final amplitude, the time after which the frequency
+stays within 10 ppm of its final value, and the supply current. Times are from
+the start of the 1 us supply ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplitude at 90%
+     - Frequency within 10 ppm
+     - Largest supply current (100 ns mean)
+     - Final supply current
+   * - tt
+     - 11.26 us
+     - 11.59 us
+     - 1.646 mA at 1.21 us
+     - 1.291 mA
+   * - ss_hot
+     - 11.57 us
+     - 11.97 us
+     - 1.504 mA at 1.47 us
+     - 1.244 mA
+   * - ss_cold
+     - 9.69 us
+     - 10.26 us
+     - 1.613 mA at 1.65 us
+     - 1.277 mA
+   * - ff_cold
+     - 11.87 us
+     - 12.37 us
+     - 1.773 mA at 1.00 us
+     - 1.331 mA
+
+While the oscillation is small its frequency sits 230 to 380 ppm above the
+final value and relaxes only once the amplitude saturates, so the frequency
+settles 0.4 to 0.6 us after the amplitude. The 40 ps step lowers every
+frequency alike by several hundred ppm, so the settling is read relative to
+the run's own final frequency. A run at 20 ps at tt read 11.47 and 11.07 us
+and the same currents within 0.2%. The supply current peaks just after the
+ramp, while the bias filters charge and the common-mode loop slews, above the
+1.4 mA that the specification sets for the settled current at tt. The final
+current of the 40 ps run is 1% below the steady bench's, which measures at
+7 ps.
+
 Supply spur on the schematic and at other ripple frequencies
 -------------------------------------------------------------
 
 The ripple bench on the schematic alone (``signoff sim`` with
-``--schematic``), at the four corners, reads as follows, against -50 dBc.
+``--schematic``), at the four corners, reads as follows, against -50 dBc,
+beside the same bench on the core alone extracted and on the whole macro
+extracted (the last from the design's ``signoff run``).
 
 .. list-table::
    :header-rows: 1
@@ -402,34 +453,46 @@ The ripple bench on the schematic alone (``signoff sim`` with
      - Spur, schematic
      - Common-mode ripple, schematic
      - Spur, core extracted
+     - Spur, macro extracted
+     - Common-mode ripple, macro extracted
    * - tt
      - -63.5 dBc
      - 2.2 mV
      - -64.3 dBc
+     - -62.0 dBc
+     - 2.2 mV
    * - ss_hot
      - -57.4 dBc
      - 8.2 mV
      - -58.2 dBc
+     - -57.2 dBc
+     - 7.8 mV
    * - ss_cold
      - -58.1 dBc
      - 9.7 mV
      - -58.5 dBc
+     - -60.8 dBc
+     - 8.6 mV
    * - ff_cold
      - -66.7 dBc
      - 0.8 mV
      - -66.6 dBc
+     - -65.3 dBc
+     - 0.9 mV
 
-The margin on the schematic is at least 7.4 dB, at ss_hot. On the schematic
-a ripple run took 2 to 3 minutes, against 10 to 12 minutes with the core
-extracted in the last ``.ci/run``, so most of the transient run time now comes
-from the extracted core's parasitic capacitors.
+The worst margin is 7.2 dB, at ss_hot on the whole macro. The drawn bias,
+OTA and buffer moved the spur by 1 to 2 dB either way, with the common-mode
+ripple on the drains almost unchanged, and no run has separated which part of
+the new wiring moved it. With the fingers merged a ripple
+run of the whole macro takes about 3 minutes on one core.
 
 ``make ripple-frequencies`` runs the ripple bench at ss_hot with 3 MHz and
-30 MHz of 20 mV ripple in place of 10 MHz. At 3 MHz the spur reads -66.7 dBc
-with 6.7 mV of common-mode ripple on the drains. At 30 MHz it reads -51.6 dBc
-with 17.4 mV, since the common-mode loop has little gain left there. The first
-cut read -50.5 and -51.5 dBc. The specification holds the spur at 10 MHz
-alone, so the 30 MHz figure is recorded and gates nothing.
+30 MHz of 20 mV ripple in place of 10 MHz, on the whole macro extracted. At
+3 MHz the spur reads -67.1 dBc with 6.2 mV of common-mode ripple on the
+drains. At 30 MHz it reads -51.3 dBc with 17.4 mV, since the common-mode loop
+has little gain left there. The first cut read -50.5 and -51.5 dBc. The
+specification holds the spur at 10 MHz alone, so the 30 MHz figure is
+recorded and gates nothing.
 
 Large-signal pushing
 --------------------
