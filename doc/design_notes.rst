@@ -551,7 +551,8 @@ Crossings
 crossings of the specification's ranges, listed in benches/crossings.toml.
 The first run, before the vcmref offset was raised, missed the latch row
 (82 mV) and the low-frequency loop gain row (-9.1 dB) at ss with bcs passives
-and 120 C, and is described above. The run of the final design reads:
+and 120 C, and is described above. The run of the final design, on the whole
+macro extracted, reads:
 
 .. list-table::
    :header-rows: 1
@@ -568,9 +569,9 @@ and 120 C, and is described above. The run of the final design reads:
      - Supply current, mA
    * - ff, 1.08 V, 120 C, bcs
      - -13.9
-     - 6.44
+     - 6.43
      - 0.972
-     - 2.7
+     - 2.6
      - 81
      - 20.1
      - 0.960
@@ -580,8 +581,8 @@ and 120 C, and is described above. The run of the final design reads:
      - -11.6
      - 9.31
      - 0.966
-     - 4.4
-     - 71
+     - 4.6
+     - 72
      - 22.4
      - 0.956
      - -16.3
@@ -590,7 +591,7 @@ and 120 C, and is described above. The run of the final design reads:
      - -13.0
      - 7.71
      - 0.976
-     - 2.9
+     - 3.0
      - 76
      - 18.2
      - 0.963
@@ -598,20 +599,20 @@ and 120 C, and is described above. The run of the final design reads:
      - 1.27
    * - ss, 1.08 V, 120 C, bcs
      - -13.0
-     - 6.74
+     - 6.73
      - 0.972
-     - 2.4
-     - 86
-     - 27.6
+     - 2.3
+     - 85
+     - 27.7
      - 0.962
      - -17.6
      - 1.23
    * - ff, 1.32 V, -40 C, wcs
      - -11.6
-     - 8.94
+     - 8.93
      - 0.966
-     - 1.5
-     - 68
+     - 1.6
+     - 69
      - 22.6
      - 0.954
      - -16.3
@@ -620,16 +621,16 @@ and 120 C, and is described above. The run of the final design reads:
      - -13.9
      - 7.57
      - 0.964
-     - 1.6
+     - 1.5
      - 81
      - 16.1
      - 0.953
-     - -16.9
+     - -17.0
      - 1.31
 
 Every figure with a row meets it, so no crossing is kept as a row or listed as
 pending. The thinnest margin is the zero-phase gain at ff, 1.08 V and 120 C,
-6.44 dB against 6 dB, which no locked corner reaches. The run
+6.43 dB against 6 dB, which no locked corner reaches. The run
 is ``make crossings``, and benches/crossings.py prints the same figures with
 signoff's verdicts as build/crossings/run/table.md.
 
