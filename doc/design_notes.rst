@@ -321,8 +321,9 @@ Recorded runs
 =============
 
 Each record below comes from a make target run once on the final design, with
-the core extracted unless the record says otherwise. The figures at the
-bench's own step are from the last ``.ci/run`` on a clean clone.
+the whole macro extracted (flosonic_open, fingers merged) unless the record
+says otherwise. The figures at the bench's own step are from the design's
+``signoff run``, the same as the last ``.ci/run`` on a clean clone.
 
 Half-step runs
 --------------

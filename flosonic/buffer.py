@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
@@ -7,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from flosonic import waveform
-from flosonic.data import MeasurementError, read_table
+from flosonic.data import MeasurementError, report, read_table
 
 LOAD_OHM = 50.0
 SETTLING_S = 30e-9
@@ -53,18 +52,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR") or ".", help="run folder (default: $SIGNOFF_DIR, else here)")
     parser.add_argument("--from", dest="start", type=float, default=SETTLING_S, help="window start, s")
     arguments = parser.parse_args(argv)
-    try:
-        figures = measure(arguments.dir, arguments.start)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is {value}")
-    except (MeasurementError, OSError) as error:
-        print(f"flosonic.buffer: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.10g}")
-    return 0
+    return report("flosonic.buffer", lambda: measure(arguments.dir, arguments.start))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -88,3 +89,19 @@ def temperature():
     if not math.isfinite(value):
         raise MeasurementError(f"SIGNOFF_TEMP is '{text}'")
     return value
+
+
+def report(program, measure):
+    """Print the figures that measure() returns as 'name = value' lines; 1 and a message on stderr if it fails."""
+    try:
+        figures = measure()
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is {value}")
+    except (MeasurementError, OSError) as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.10g}")
+    return 0

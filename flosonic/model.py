@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from flosonic import loop, resonator
-from flosonic.data import MeasurementError, read_table
+from flosonic.data import MeasurementError, read_table, report
 
 ROOT = Path(__file__).resolve().parent.parent
 MODULE = ROOT / "model" / "flosonic_frequency.va"
@@ -507,21 +507,14 @@ def main(argv=None):
     recorder.add_argument("output", help="CSV file to write")
     arguments = top.parse_args(argv)
 
+    if arguments.command == "bench":
+        return report("flosonic.model bench", bench)
     try:
-        if arguments.command == "record":
-            count = record(arguments.runs, arguments.output)
-            print(f"wrote {count} rows to {arguments.output}")
-            return 0
-        figures = bench()
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is {value}")
+        count = record(arguments.runs, arguments.output)
     except (MeasurementError, OSError) as error:
-        print(f"flosonic.model {arguments.command}: {error}", file=sys.stderr)
+        print(f"flosonic.model record: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.10g}")
+    print(f"wrote {count} rows to {arguments.output}")
     return 0
 
 

@@ -1,10 +1,9 @@
 import argparse
-import math
 import os
 import sys
 
 from flosonic import cmfb, core, loop, waveform
-from flosonic.data import MeasurementError, temperature
+from flosonic.data import report, temperature
 
 
 def parser():
@@ -42,18 +41,7 @@ def measure(arguments):
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
-    try:
-        figures = measure(arguments)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is {value}")
-    except (MeasurementError, OSError) as error:
-        print(f"flosonic.post {arguments.bench}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.10g}")
-    return 0
+    return report(f"flosonic.post {arguments.bench}", lambda: measure(arguments))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
@@ -8,7 +7,7 @@ import numpy as np
 from scipy import signal
 
 from flosonic import resonator, waveform
-from flosonic.data import MeasurementError, read_table, temperature
+from flosonic.data import MeasurementError, read_table, report, temperature
 
 WINDOW_PERIODS = 100
 SETTLED_PPM = 10
@@ -144,20 +143,12 @@ def main(argv=None):
     parser.add_argument("--ramp-end", type=float, default=1e-6, help="end of the supply ramp, s")
     arguments = parser.parse_args(argv)
 
-    try:
+    def figures():
         if not arguments.dir:
             raise MeasurementError("no run folder given and SIGNOFF_DIR is not set")
-        figures = measure(arguments.dir, temperature(), arguments.ramp_start, arguments.ramp_end)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is {value}")
-    except (MeasurementError, OSError) as error:
-        print(f"flosonic.startup: {error}", file=sys.stderr)
-        return 1
+        return measure(arguments.dir, temperature(), arguments.ramp_start, arguments.ramp_end)
 
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.10g}")
-    return 0
+    return report("flosonic.startup", figures)
 
 
 if __name__ == "__main__":
