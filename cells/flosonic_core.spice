@@ -37,7 +37,7 @@ XCpf pfix vdd cap_cmim w=36.5u l=36.5u
 XRs1 xp vcm vss rppd w=1u l=9.4u
 XRs2 xn vcm vss rppd w=1u l=9.4u
 
-* 0.2 pF, brings the resonator load capacitance to about 0.3 pF
+* 0.2 pF, keeps the load across the resonator inside 0.25 to 0.5 pF with the gates and the wiring (0.43 pF at tt)
 XCl xp xn cap_cmim w=11.5u l=11.5u
 
 .ends
