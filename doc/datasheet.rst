@@ -402,8 +402,8 @@ same start for 20 us at each corner.
      - mA
 
 Times are from the start of the supply ramp. The start-up current peaks
-within 0.7 us after the ramp, while the bias filters charge and the
-common-mode loop slews, and the supply must deliver it. The plot shows the
+within 0.7 us after the ramp ends, above the settled current, and the supply
+must deliver it. No run has yet separated which branch draws the peak. The plot shows the
 envelope from the ramp bench at ss_hot, the slowest corner at 10 us.
 
 .. image:: plots/startup.png

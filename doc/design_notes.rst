@@ -434,8 +434,8 @@ settles 0.4 to 0.6 us after the amplitude. The 40 ps step lowers every
 frequency alike by several hundred ppm, so the settling is read relative to
 the run's own final frequency. A run at 20 ps at tt read 11.47 and 11.07 us
 and the same currents within 0.2%. The supply current peaks just after the
-ramp, while the bias filters charge and the common-mode loop slews, above the
-1.4 mA that the specification sets for the settled current at tt. The final
+ramp, above the 1.4 mA that the specification sets for the settled current
+at tt, and no run has yet separated which branch draws it. The final
 current of the 40 ps run is 1% below the steady bench's, which measures at
 7 ps.
 
