@@ -299,6 +299,19 @@ the drawn fingers, and only the extraction carries the right figure. A merged
 device also draws one mismatch sample for all its fingers, which overstates
 the mismatch of a wide device in the mismatch rows.
 
+Operating point by the transient fallback
+-----------------------------------------
+
+In the loop bench's third mismatch sample at ss_cold, on the whole macro
+extracted, ngspice's gmin and source stepping both failed on the operating
+point before the 1.14 V band sweep with the voltage injection, and its
+transient fallback found it. The other 43 loop runs converged directly.
+signoff notes the fallback, which can leave a node unsettled. That sample's
+zero-phase frequencies read 409.43496, 409.43255, 409.43337, 409.43305 and
+409.43290 MHz from 1.08 to 1.32 V, so the 1.14 V point sits between its
+neighbours, and the sample's pushing of 5.9 ppm comes from the 1.08 V point.
+The cause has not been found, and the case stays recorded here.
+
 Split sources at their knee at a crossing
 -----------------------------------------
 
