@@ -139,7 +139,7 @@ make demo     # the macro at tt from a supply ramp: prints f_hz, pout_dbm and id
 make check    # unit tests, every layout, then signoff run on every configuration
 ```
 
-`make demo` takes about eight minutes on one core. It starts the resonator
+`make demo` takes about five minutes on one core. It starts the resonator
 near its settled amplitude, ramps the supply over 1 us and measures from 3.5 to
 4 us, while the bias is still settling (see the design notes on the supply
 current after a ramp). `.ci/run` installs the system packages that are
