@@ -114,7 +114,10 @@ row catches it (594 to 673 fF). tests/faults/core_layout_drain_typo.patch is a
 typo in the core's layout script that puts two fingers of M2 on xp, and LVS
 catches it.
 
-RUNTIME
+On eight cores with nothing else running, `signoff run` of
+signoff/flosonic.toml took 16 minutes in the working tree of the final design,
+9.4 for the rows and 6.2 for the two planted circuit faults. With the fingers
+merged, a steady run takes 2 to 3 minutes on one core and a ramp run about 4.
 
 Nothing of the specification is open but the capless regulator, the one row
 of `signoff/pending`. Three tests of the resonator part are kept as known
