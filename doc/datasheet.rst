@@ -296,7 +296,7 @@ levels flosonic_open.toml and flosonic_top.toml).
      - at most 2
      - flosonic_bias, bias
    * - Common-mode loop phase margin, OTA extracted
-     - 69.2 (ff_cold)
+     - 71.7 (ff_cold)
      - deg
      - at least 45
      - flosonic_cmfb, cmfb

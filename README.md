@@ -84,7 +84,7 @@ extracted and the rest as schematics. Every one ends with SIGNOFF PASS.
 | Configuration | Row | Limit | Worst | Where |
 |---|---|---|---|---|
 | flosonic_bias | Split-source current change from 1.08 to 1.32 V, on a replica | at most 2% | 1.11% | ss_cold |
-| flosonic_cmfb | CMFB phase margin with the OTA extracted | at least 45 deg | 69.2 deg | ff_cold |
+| flosonic_cmfb | CMFB phase margin with the OTA extracted | at least 45 deg | 71.7 deg | ff_cold |
 | flosonic_buffer | Output power from a 0.5 V peak differential drive | at least -20 dBm | -17.6 dBm | ss_hot |
 | flosonic_core | Core's conductance across xp and xn in the band | at most -0.8 mS | -1.43 mS | ff_cold |
 | flosonic_open | CMFB phase margin, broken at pgate_ota and pgate | at least 45 deg | 66.7 deg | ff_cold |
@@ -114,10 +114,11 @@ row catches it (594 to 673 fF). tests/faults/core_layout_drain_typo.patch is a
 typo in the core's layout script that puts two fingers of M2 on xp, and LVS
 catches it.
 
-On eight cores with nothing else running, `signoff run` of
-signoff/flosonic.toml took 16 minutes in the working tree of the final design,
-9.4 for the rows and 6.2 for the two planted circuit faults. With the fingers
-merged, a steady run takes 2 to 3 minutes on one core and a ramp run about 4.
+The last `.ci/run` on a clean clone took 16 minutes on eight cores with
+nothing else running. Of that, the macro's rows took 8.3 minutes and its two
+planted circuit faults 5.9, and the rest (set-up, unit tests, layouts and
+the six configurations of the drawn cells) about two minutes. With the fingers merged, a steady run takes 2 to 3
+minutes on one core and a ramp run about 4.
 
 Nothing of the specification is open but the capless regulator, the one row
 of `signoff/pending`. Three tests of the resonator part are kept as known
