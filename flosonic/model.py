@@ -24,7 +24,6 @@ TEMPERATURES_C = (-40, -15, 10, 35, 60, 90, 120)
 SUPPLIES_V = (1.08, 1.2, 1.32)
 V_REF = 1.2
 BLOCK_POINTS = 8
-BAND_POINTS = 2101
 WINDOW_HZ = (400e6, 410.5e6)
 SWEEP_C = (-40, 120, 5)
 RECORD_SUPPLIES_V = (1.08, 1.2, 1.32)
@@ -278,61 +277,20 @@ def read_blocks(directory, temp_c, vdd):
     return (f, *circuit_parameters(f, y_closed, -gain))
 
 
-def loop_deck(include_lines, supplies):
-    lines = ["zero-phase frequency of the loop on the resonator", *include_lines,
-             f".include {ROOT / 'benches' / 'parts' / 'saw_bvd.spice'}", ""]
-    lines += supply_lines("")
-    lines += [
-        "Xdut vdd 0 iref xp xn ga gb pgate pgate rfout flosonic_open",
-        "Xsaw xp xn saw_bvd",
-        "Xmatch rfout vdd ant lmatch",
-        "Rant ant 0 50",
-        "Vya ja xn dc 0",
-        "Vza ja ka dc 0 ac 0.5",
-        "Vxa ka ga dc 0",
-        "Vyb jb xp dc 0",
-        "Vzb kb jb dc 0 ac 0.5",
-        "Vxb kb gb dc 0",
-        "Iz jb ja dc 0 ac 0",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-    ]
-    sweep = f"ac lin {BAND_POINTS} {WINDOW_HZ[0]:g} {WINDOW_HZ[1]:g}"
-    for vdd in supplies:
-        lines += [
-            f"alter vsup dc = {vdd:g}",
-            "alter @vza[acmag] = 0.5",
-            "alter @vzb[acmag] = 0.5",
-            "alter @iz[acmag] = 0",
-            sweep,
-            "let vx_re = real(v(ga)-v(gb))",
-            "let vx_im = imag(v(ga)-v(gb))",
-            "let vy_re = real(v(xn)-v(xp))",
-            "let vy_im = imag(v(xn)-v(xp))",
-            f"wrdata loop_{round(vdd * 1000)}mv_v.txt vx_re vx_im vy_re vy_im",
-            "alter @vza[acmag] = 0",
-            "alter @vzb[acmag] = 0",
-            "alter @iz[acmag] = 1",
-            sweep,
-            "let ix_re = real(i(vxa)-i(vxb))",
-            "let ix_im = imag(i(vxa)-i(vxb))",
-            "let iy_re = real(i(vya)-i(vyb))",
-            "let iy_im = imag(i(vya)-i(vyb))",
-            f"wrdata loop_{round(vdd * 1000)}mv_i.txt ix_re ix_im iy_re iy_im",
-        ]
-    lines += [".endc", ".end"]
+def loop_deck(include_lines):
+    """The loop bench itself, with the configured cells in place of its own includes."""
+    bench = (ROOT / "benches" / "loop.sp").read_text().splitlines()
+    lines = [bench[0], *include_lines]
+    for line in bench[1:]:
+        if line.startswith(".include ../cells/"):
+            continue
+        lines.append(line.replace(".include parts/", f".include {ROOT / 'benches' / 'parts'}/"))
     return "\n".join(lines) + "\n"
 
 
-def read_zero_phase(directory, vdd):
-    f, gain = loop.read_loop(directory, f"loop_{round(vdd * 1000)}mv", min_rows=3)
-    found = loop.zero_phase(f, -gain)
-    if found is None:
-        raise MeasurementError(f"no zero-phase crossing at {vdd:g} V")
-    return found[0]
+def loop_analyses():
+    """Analyses that the loop bench runs: its operating point, two at low frequency and two a supply."""
+    return 1 + 2 + 2 * (1 + len(loop.SUPPLIES_MV))
 
 
 def compile_module(directory):
@@ -421,9 +379,11 @@ def bench():
     if python_ppm > 0.01:
         raise MeasurementError(f"module and its Python equations differ by {python_ppm:.3g} ppm")
 
-    # the loop on the resonator at the corner temperature
-    ngspice(directory, "loop", loop_deck(include_lines, supplies), 2 * len(supplies))
-    simulated = {vdd: read_zero_phase(directory, vdd) for vdd in supplies}
+    # the loop bench on the resonator at the corner temperature, measured as the loop rows are
+    ngspice(directory, "loop", loop_deck(include_lines), loop_analyses())
+    measured = loop.measure(directory, corner_temp)
+    simulated = {mv / 1000: measured[f"zp_freq_{mv}_hz"] for mv in loop.SUPPLIES_MV}
+    simulated[corner_vdd] = measured["zp_freq_hz"]
     errors = {vdd: (modelled[vdd] / simulated[vdd] - 1) * 1e6 for vdd in supplies}
 
     # temperature slope that the circuit adds to the resonator's own
