@@ -77,18 +77,29 @@ def read_table(path, names, scale, min_rows=2):
     return {name: rows[:, header.index(name)] for name in [scale, *names]}
 
 
-def temperature():
-    """Bench temperature in Celsius from SIGNOFF_TEMP."""
-    text = os.environ.get("SIGNOFF_TEMP", "").strip()
-    if not text:
-        raise MeasurementError("SIGNOFF_TEMP is not set, and the resonator band depends on it")
+def setting(name):
+    """Value of a bench's environment variable, such as SIGNOFF_DIR."""
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def number(name):
+    """Finite number from a bench's environment variable, such as SIGNOFF_VDD."""
+    text = setting(name)
     try:
         value = float(text)
     except ValueError:
-        raise MeasurementError(f"SIGNOFF_TEMP is '{text}', not a number") from None
+        raise MeasurementError(f"{name} is '{text}', not a number") from None
     if not math.isfinite(value):
-        raise MeasurementError(f"SIGNOFF_TEMP is '{text}'")
+        raise MeasurementError(f"{name} is '{text}'")
     return value
+
+
+def temperature():
+    """Bench temperature in Celsius from SIGNOFF_TEMP."""
+    return number("SIGNOFF_TEMP")
 
 
 def report(program, measure):

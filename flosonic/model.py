@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from flosonic import loop, resonator
-from flosonic.data import MeasurementError, read_table, report
+from flosonic.data import MeasurementError, number, read_table, report, setting
 
 ROOT = Path(__file__).resolve().parent.parent
 MODULE = ROOT / "model" / "flosonic_frequency.va"
@@ -138,24 +138,6 @@ def fit(points):
 
 
 # simulation
-
-def environment(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise MeasurementError(f"{name} is not set")
-    return value
-
-
-def number(name):
-    text = environment(name)
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasurementError(f"{name} is '{text}', not a number") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{name} is '{text}'")
-    return value
-
 
 def includes(header, netlist):
     """Include lines for the kit, the configured cells and the schematics of the cells not in the netlist."""
@@ -350,11 +332,11 @@ def linear_slope(temps, values):
 
 
 def bench():
-    corner = environment("SIGNOFF_CORNER")
+    corner = setting("SIGNOFF_CORNER")
     corner_vdd = number("SIGNOFF_VDD")
     corner_temp = number("SIGNOFF_TEMP")
-    directory = Path(environment("SIGNOFF_DIR"))
-    include_lines = includes(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+    directory = Path(setting("SIGNOFF_DIR"))
+    include_lines = includes(setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
 
     # block simulations and the circuit's parameters at the zero-phase frequency
     ngspice(directory, "blocks", block_deck(include_lines), 2 * len(TEMPERATURES_C) * len(SUPPLIES_V))
