@@ -114,9 +114,9 @@ row catches it (594 to 673 fF). tests/faults/core_layout_drain_typo.patch is a
 typo in the core's layout script that puts two fingers of M2 on xp, and LVS
 catches it.
 
-The last `.ci/run` on a clean clone took 16 minutes on eight cores with
-nothing else running. Of that, the macro's rows took 8.3 minutes and its two
-planted circuit faults 5.9, and the rest (set-up, unit tests, layouts and
+The last `.ci/run` on a clean clone took 15.5 minutes on eight cores with
+nothing else running. Of that, the macro's rows took 7.7 minutes and its two
+planted circuit faults 5.8, and the rest (set-up, unit tests, layouts and
 the six configurations of the drawn cells) about two minutes. With the fingers merged, a steady run takes 2 to 3
 minutes on one core and a ramp run about 4.
 
