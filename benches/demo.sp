@@ -12,7 +12,8 @@ the macro from a 1 us supply ramp, the resonator starting near its settled ampli
 * supply and reference
 Vsup sup 0 pwl(0 0 1u {vdd})
 Rsup sup vdd 0.5
-Iref vdd iref 20u
+* the reference rises on the supply's edge, as the system switches both
+Iref vdd iref pwl(0 0 1u 20u)
 Rref vdd iref 1meg
 Cref vdd iref 1p
 

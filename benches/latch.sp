@@ -7,11 +7,12 @@ second dc state of the core, from a supply ramp with a gate offset and after a f
 
 Vsup sup 0 pwl(0 0 1u {vdd})
 Rsup sup vdd 0.5
-Iref vdd iref 20u
+* the reference rises on the supply's edge, as the system switches both
+Iref vdd iref pwl(0 0 1u 20u)
 Rref vdd iref 1meg
 Cref vdd iref 1p
 
-Xdut vdd 0 iref xp xn ga gb pgate pgate rfout flosonic_open
+Xdut vdd 0 iref xp xn ga gb pgate pgate rfout vreg vreg flosonic_open
 Vos ga xn pwl(0 {kick} 2u {kick} 2.1u {hold})
 Vgb gb xp dc 0
 

@@ -10,7 +10,7 @@ Iref vdd iref 20u
 Rref vdd iref 1meg
 Cref vdd iref 1p
 
-Xdut vdd 0 iref xp xn ga gb pgate pgate rfout flosonic_open
+Xdut vdd 0 iref xp xn ga gb pgate pgate rfout vreg vreg flosonic_open
 Xsaw xp xn saw_bvd
 Xmatch rfout vdd ant lmatch
 Rant ant 0 50

@@ -11,7 +11,8 @@ start-up from a 1 us supply ramp, seeded from the circuit's own noise
 * supply ramps from 0, the operating point sees the full supply for .noise
 Vsup sup 0 dc {vdd} pwl(0 0 1u {vdd})
 Rsup sup vdd 0.5
-Iref vdd iref 20u
+* the reference rises on the supply's edge, so the transient does not start with nbias settled
+Iref vdd iref dc 20u pwl(0 0 1u 20u)
 Rref vdd iref 1meg
 Cref vdd iref 1p
 
@@ -49,6 +50,7 @@ reset
 
 * the transient starts with the supply off
 alter vsup dc = 0
+alter iref dc = 0
 save v(xp) v(xn)
 tran 40p 10u 0 40p
 let vd = v(xp)-v(xn)

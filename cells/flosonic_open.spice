@@ -1,8 +1,9 @@
-.subckt flosonic_open vdd vss iref xp xn ga gb pgate_ota pgate rfout
+.subckt flosonic_open vdd vss iref xp xn ga gb pgate_ota pgate rfout vsense vreg
 
-Xbias vdd vss iref nbias vcmref vcas flosonic_bias
-Xcore vdd vss xp xn ga gb nbias pgate vcm flosonic_core
-Xcmfb vdd vss vcm vcmref nbias pgate_ota flosonic_cmfb
+Xregulator vdd vss iref vsense vreg flosonic_regulator
+Xbias vreg vss iref nbias vcmref vcas flosonic_bias
+Xcore vreg vss xp xn ga gb nbias pgate vcm flosonic_core
+Xcmfb vreg vss vcm vcmref nbias pgate_ota flosonic_cmfb
 Xbuffer vdd vss xp xn nbias vcas rfout flosonic_buffer
 
 .ends

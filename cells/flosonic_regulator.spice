@@ -1,0 +1,53 @@
+.subckt flosonic_regulator vdd vss iref vsense vreg
+
+* reference filter, 100 kohm and 2.5 pF, about 0.6 MHz
+* taken before the bias block's 114 kHz filter, so the rail settles within the ramp bench's first microseconds
+XRf iref nref vss rhigh w=0.5u l=36.8u
+XCf nref vss cap_cmim w=40.8u l=40.8u
+
+* error amplifier tail, 20 uA at the reference diode's density
+XMt tail nref vss vss sg13_lv_nmos w=9.6u l=2u ng=2
+
+* input pair, wide for weak inversion, l=0.5u for matching
+XMa gate vrep tail vss sg13_lv_nmos w=10u l=0.5u ng=2
+XMb side vshift tail vss sg13_lv_nmos w=10u l=0.5u ng=2
+
+* pass, a 1:108 mirror of the diode, so its gate follows vdd above the loop's bandwidth
+* l=0.26u for output resistance, wide for 0.1 V of headroom at ss_cold
+XMd gate gate vdd vdd sg13_lv_pmos w=8.7u l=0.26u ng=1
+XMpass vreg gate vdd vdd sg13_lv_pmos w=936u l=0.26u ng=72
+
+* a third of the other side's current returned to the diode, which raises the dc loop gain
+XMe side side vdd vdd sg13_lv_pmos w=13u l=0.26u ng=1
+XMf gate side vdd vdd sg13_lv_pmos w=4.3u l=0.26u ng=1
+
+* sense level shift, 4 uA over 45 kohm, so the pair compares the drains' level with the replica
+* the pass then keeps 0.45 V of gate drive at ss_cold
+XMls vshift nref vss vss sg13_lv_nmos w=1.92u l=2u ng=1
+XRh vsense vshift vss rppd w=0.5u l=86.5u
+
+* replica current, 4 uA, self-cascoded sink and cascoded source
+* without the cascodes the replica followed the supply by 30 mV
+XMrs rsink nref vss vss sg13_lv_nmos w=1.92u l=2u ng=1
+XMrsc rmirror nref rsink vss sg13_lv_nmos w=9.6u l=2u ng=1
+XMrp rtop rmirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMrpc rmirror rcas rtop vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XMrm rout rmirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMrc vrep rcas rout vdd sg13_lv_pmos w=4u l=0.5u ng=1
+
+* cascode bias, 2 uA
+XMcs csink nref vss vss sg13_lv_nmos w=0.96u l=2u ng=1
+XMcsc rcas nref csink vss sg13_lv_nmos w=4.8u l=2u ng=1
+XMcb rcas rcas vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+
+* pair replica at the pair's density over the split sources' headroom, as vcmref is made
+XMrep vrep vrep nrep vss sg13_lv_nmos w=0.96u l=0.13u ng=1
+XRoff nrep vss vss rppd w=0.5u l=125u
+XCr vrep vss cap_cmim w=20u l=20u
+
+* 34 pF on the rail, which carries the supply ripple above the loop's bandwidth
+* the 100 ohm in series puts a zero near 50 MHz, for phase margin at ff_cold
+XCo vreg esr cap_cmim w=150u l=150u
+XResr esr vss vss rppd w=4u l=1.5u
+
+.ends
