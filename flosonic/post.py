@@ -10,7 +10,7 @@ def parser():
     top = argparse.ArgumentParser(prog="python3 -m flosonic.post", description="Figures of a Flosonic bench run.")
     benches = top.add_subparsers(dest="bench", required=True)
     run_dir = os.environ.get("SIGNOFF_DIR") or "."
-    for name in ("loop", "cmfb", "regulator", "ramp", "steady", "ripple", "core"):
+    for name in ("loop", "cmfb", "regulator", "regulator_load", "ramp", "steady", "ripple", "core"):
         bench = benches.add_parser(name)
         bench.add_argument("--dir", default=run_dir, help="run folder (default: $SIGNOFF_DIR, else here)")
         if name == "steady":
@@ -30,6 +30,8 @@ def measure(arguments):
         return loop.measure(arguments.dir, temperature())
     if arguments.bench == "cmfb":
         return cmfb.measure(arguments.dir)
+    if arguments.bench == "regulator_load":
+        return regulator.measure_loads(arguments.dir)
     if arguments.bench == "regulator":
         return regulator.measure(arguments.dir)
     if arguments.bench == "core":

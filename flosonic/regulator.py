@@ -43,3 +43,13 @@ def ripple(directory, stem="regulator_ripple"):
 def measure(directory):
     f, gain = read_loop(directory, "regulator", min_rows=3)
     return {**margins(f, gain, "regulator"), **ripple(directory)}
+
+
+def measure_loads(directory):
+    """Phase margin at a tenth of the load and at all of it."""
+    figures = {}
+    for share in ("light", "full"):
+        f, gain = read_loop(directory, f"regulator_{share}", min_rows=3)
+        for name, value in margins(f, gain, f"regulator at {share} load").items():
+            figures[f"{share}_{name}"] = value
+    return figures

@@ -1,0 +1,67 @@
+regulator loop gain with a current-sink load at a tenth and at all of the macro's load, the bias block on its rail
+.include ../cells/flosonic_regulator.spice
+.include ../cells/flosonic_bias.spice
+
+* the core's current and its capacitance on the rail
+.param load=750u
+.param core_cap=4p
+
+* supply and reference
+Vsup sup 0 dc {vdd}
+Rsup sup vdd 0.5
+Iref vdd iref 20u
+Rref vdd iref 1meg
+Cref vdd iref 1p
+
+Xdut vdd 0 iref vsense vreg flosonic_regulator
+Xbias vreg 0 iref nbias vcmref vcas flosonic_bias
+Iload vreg 0 {load}
+Ccore vreg 0 {core_cap}
+
+* break: rail, junction, sense input
+Vy junction vreg dc 0
+Vz junction k dc 0 ac 0
+Vx k vsense dc 0
+Iz 0 junction dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+
+* tenths of the load, named light and full in the files
+foreach tenths 1 10
+  let load_a = $tenths*75e-6
+  alterparam load = $&load_a
+  if $tenths = 1
+    set share = light
+  else
+    set share = full
+  end
+  reset
+  op
+  let vreg_v = v(vreg)
+  echo "vreg_{$share}_v = $&vreg_v"
+
+  alter @vz[acmag] = 1
+  alter @iz[acmag] = 0
+  ac dec 40 1k 10g
+  let vx_re = real(v(vsense))
+  let vx_im = imag(v(vsense))
+  let vy_re = real(v(vreg))
+  let vy_im = imag(v(vreg))
+  set name = regulator_{$share}_v.txt
+  wrdata $name vx_re vx_im vy_re vy_im
+
+  alter @vz[acmag] = 0
+  alter @iz[acmag] = 1
+  ac dec 40 1k 10g
+  let ix_re = real(i(vx))
+  let ix_im = imag(i(vx))
+  let iy_re = real(i(vy))
+  let iy_im = imag(i(vy))
+  set name = regulator_{$share}_i.txt
+  wrdata $name ix_re ix_im iy_re iy_im
+end
+.endc
+.end
