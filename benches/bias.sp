@@ -1,4 +1,5 @@
 split-source current against supply, from a replica on nbias with the macro around the bias
+.include ../cells/flosonic_regulator.spice
 .include ../cells/flosonic_bias.spice
 .include ../cells/flosonic_core.spice
 .include ../cells/flosonic_cmfb.spice
@@ -12,10 +13,11 @@ Iref vdd iref 20u
 Rref vdd iref 1meg
 Cref vdd iref 1p
 
-* the blocks wired as in flosonic_open, gates closed across the drains as in flosonic
-Xbias vdd 0 iref nbias vcmref vcas flosonic_bias
-Xcore vdd 0 xp xn xn xp nbias pgate vcm flosonic_core
-Xcmfb vdd 0 vcm vcmref nbias pgate flosonic_cmfb
+* the blocks wired as in flosonic_open, gates closed across the drains and the sense on the rail as in flosonic
+Xregulator vdd 0 iref vreg vreg flosonic_regulator
+Xbias vreg 0 iref nbias vcmref vcas flosonic_bias
+Xcore vreg 0 xp xn xn xp nbias pgate vcm flosonic_core
+Xcmfb vreg 0 vcm vcmref nbias pgate flosonic_cmfb
 Xbuffer vdd 0 xp xn nbias vcas rfout flosonic_buffer
 Csaw xp xn 8p
 Xmatch rfout vdd ant lmatch

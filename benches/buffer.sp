@@ -1,5 +1,6 @@
 buffer output power at the core's swing, into the l-match and the antenna
 .include ../cells/flosonic_buffer.spice
+.include ../cells/flosonic_regulator.spice
 .include ../cells/flosonic_bias.spice
 .include parts/lmatch.spice
 
@@ -10,7 +11,11 @@ Iref vdd iref 20u
 Rref vdd iref 1meg
 Cref vdd iref 1p
 
-Xbias vdd 0 iref nbias vcmref vcas flosonic_bias
+* the bias on the rail as in the macro, since vcas sets the buffer's headroom
+* the split sources, the fixed-load sink and the ota tail stand as one sink for the regulator's load
+Xregulator vdd 0 iref vreg vreg flosonic_regulator
+Xbias vreg 0 iref nbias vcmref vcas flosonic_bias
+XMload vreg nbias 0 0 sg13_lv_nmos w=330u l=2u ng=55
 Xdut vdd 0 xp xn nbias vcas rfout flosonic_buffer
 Xmatch rfout vdd ant lmatch
 Rant ant 0 50

@@ -51,9 +51,10 @@ reset
 * the transient starts with the supply off
 alter vsup dc = 0
 alter iref dc = 0
-save v(xp) v(xn)
+save v(xp) v(xn) v(xdut.vreg)
 tran 40p 10u 0 40p
 let vd = v(xp)-v(xn)
-wrdata ramp.txt vd
+let vreg = v(xdut.vreg)
+wrdata ramp.txt vd vreg
 .endc
 .end

@@ -158,6 +158,21 @@ def growth(t, vd, temp_c, ramp_end=1e-6, ref_delay=0.5e-6):
     return {"growth": ratio, "env_ref_v": env_ref, "env_end_v": env_end}
 
 
+def rail_settling(t, v, tolerance=0.05, final=1e-6):
+    """Time after which the rail stays within tolerance of its mean over the record's last `final` seconds."""
+    if t[-1] - t[0] < 2 * final:
+        raise MeasurementError(f"rail: record of {(t[-1] - t[0]) * 1e6:.3g} us is too short to find its final value")
+    level = average(t, v, t[-1] - final, t[-1])
+    if level <= 0:
+        raise MeasurementError(f"rail: final value of {level:.3g} V")
+    outside = np.flatnonzero(np.abs(v - level) > tolerance * level)
+    if len(outside) == 0:
+        return t[0]
+    if outside[-1] == len(t) - 1:
+        raise MeasurementError("rail: still outside its settling band at the end of the record")
+    return t[outside[-1] + 1]
+
+
 def ripple(t, vload, vcm, start=5e-6, ripple_hz=10e6):
     start, stop = window(t, start, None, "ripple")
 
@@ -193,8 +208,11 @@ def measure_steady(directory, temp_c, start=None, stop=None):
 
 
 def measure_ramp(directory, temp_c, ramp_end=1e-6, ref_delay=0.5e-6):
-    table = read_table(Path(directory) / "ramp.txt", ["vd"], "time", min_rows=10)
-    return growth(table["time"], table["vd"], temp_c, ramp_end, ref_delay)
+    table = read_table(Path(directory) / "ramp.txt", ["vd", "vreg"], "time", min_rows=10)
+    figures = growth(table["time"], table["vd"], temp_c, ramp_end, ref_delay)
+    figures["vreg_settle_us"] = rail_settling(table["time"], table["vreg"]) * 1e6
+    figures["vreg_final_v"] = average(table["time"], table["vreg"], table["time"][-1] - 1e-6, table["time"][-1])
+    return figures
 
 
 def measure_ripple(directory, start=5e-6, ripple_hz=10e6):

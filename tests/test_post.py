@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 from test_data import write_table
 from test_loop import write_bench, write_loop
-from test_waveform import ripple_record, short_ramp, steady_record, timebase
+from test_regulator import write_run as write_regulator
+from test_waveform import rail, ripple_record, short_ramp, steady_record, timebase
 
 from flosonic import post, waveform
 
@@ -69,8 +70,11 @@ def test_every_bench_prints_its_names(tmp_path, capsys, monkeypatch):
     write_bench(tmp_path)
     f = np.logspace(0, 9, 181)
     write_loop(tmp_path, "cmfb", f, 300 / ((1 + 1j * f / 50e3) * (1 + 1j * f / 30e6)))
-    t = timebase(1.2e-6, 20e-12, 30e-12)
-    write_table(tmp_path / "ramp.txt", {"time": t, "vd": short_ramp(t)})
+    write_regulator(tmp_path)
+    write_loop(tmp_path, "regulator_light", f, 300 / ((1 + 1j * f / 50e3) * (1 + 1j * f / 30e6)))
+    write_loop(tmp_path, "regulator_full", f, 300 / ((1 + 1j * f / 50e3) * (1 + 1j * f / 30e6)))
+    t = timebase(2.2e-6, 20e-12, 30e-12)
+    write_table(tmp_path / "ramp.txt", {"time": t, "vd": short_ramp(t), "vreg": rail(t, settle=0.2e-6)})
     write_table(tmp_path / "ripple.txt", ripple_record(timebase(1.2e-6, 15e-12, 25e-12), -55, -62))
     write_table(tmp_path / "steady.txt", steady_record(timebase(0.3e-6, 8e-12, 12e-12)))
 
@@ -78,7 +82,9 @@ def test_every_bench_prints_its_names(tmp_path, capsys, monkeypatch):
     expected = {
         "loop": ["lf_gain_db", "zp_freq_hz", "zp_gain_db", "zp_band", *supplies, "pushing_ppm"],
         "cmfb": ["phase_margin_deg", "unity_hz", "dc_gain_db"],
-        "ramp": ["growth", "env_ref_v", "env_end_v"],
+        "regulator": ["phase_margin_deg", "unity_hz", "dc_gain_db", *[f"{kind}_{mhz}mhz" for mhz in (3, 10, 30) for kind in ("ripple", "gate_ripple")]],
+        "regulator_load": [f"{share}_{name}" for share in ("light", "full") for name in ("phase_margin_deg", "unity_hz", "dc_gain_db")],
+        "ramp": ["growth", "env_ref_v", "env_end_v", "vreg_settle_us", "vreg_final_v"],
         "ripple": ["f_hz", "spur_dbc", "spur_low_dbc", "spur_high_dbc", "cm_ripple_mv", "envelope_rate_per_us"],
         "steady": ["f_hz", "band", "vd_peak_v", "pout_dbm", "idd_ma", "envelope_rate_per_us"],
     }

@@ -203,13 +203,47 @@ def short_ramp(t):
     return 1e-3 * np.exp(t / 0.5e-6) * np.sin(2 * np.pi * F_RAMP * t)
 
 
+def rail(t, settle=3e-6, level=0.9):
+    """A rail that rises linearly to 1.2 times its level by settle/2, then falls back to it along a straight line."""
+    rise = level * 1.2 * np.clip(t / (settle / 2), 0, 1)
+    fall = np.clip((t - settle / 2) / (settle / 2), 0, 1) * 0.2 * level
+    return rise - fall
+
+
 def test_ramp_from_file(tmp_path):
-    t = timebase(1.2e-6, 20e-12, 30e-12)
-    write_table(tmp_path / "ramp.txt", {"time": t, "vd": short_ramp(t)})
+    t = timebase(2.2e-6, 20e-12, 30e-12)
+    write_table(tmp_path / "ramp.txt", {"time": t, "vd": short_ramp(t), "vreg": rail(t, settle=0.2e-6)})
     figures = waveform.measure_ramp(tmp_path, 25.0, ramp_end=0.2e-6, ref_delay=0.1e-6)
 
-    # windows at 0.3 us and at 0.85 us, from the end of the record less the filter's edge
-    assert figures["growth"] == pytest.approx(np.exp(0.55e-6 / 0.5e-6), rel=0.02)
+    # windows at 0.3 us and at 1.85 us, from the end of the record less the filter's edge
+    assert figures["growth"] == pytest.approx(np.exp(1.55e-6 / 0.5e-6), rel=0.02)
+    assert figures["vreg_final_v"] == pytest.approx(0.9, rel=1e-6)
+
+
+@pytest.mark.parametrize("settle", [2e-6, 4e-6])
+def test_rail_settling_known_answer(settle):
+    # the rail overshoots by 20% and comes back along a line, so it enters 5% three quarters of the way down
+    t = np.linspace(0, 8e-6, 80001)
+    expected = settle / 2 + 0.75 * settle / 2
+    assert waveform.rail_settling(t, rail(t, settle)) == pytest.approx(expected, abs=2e-9)
+
+
+def test_rail_from_below_settles_on_entry():
+    t = np.linspace(0, 8e-6, 80001)
+    v = 0.9 * np.clip(t / 2e-6, 0, 1)
+    assert waveform.rail_settling(t, v) == pytest.approx(0.95 * 2e-6, abs=2e-9)
+
+
+def test_rail_still_moving_fails():
+    t = np.linspace(0, 8e-6, 80001)
+    with pytest.raises(MeasurementError, match="still outside"):
+        waveform.rail_settling(t, 1e-3 * np.exp(t / 0.5e-6))
+
+
+def test_rail_never_up_fails():
+    t = np.linspace(0, 8e-6, 8001)
+    with pytest.raises(MeasurementError, match="final value"):
+        waveform.rail_settling(t, np.zeros_like(t))
 
 
 def test_ramp_too_short_fails():
@@ -218,10 +252,10 @@ def test_ramp_too_short_fails():
         waveform.growth(t, short_ramp(t), 25.0)
 
 
-@pytest.mark.parametrize("how, column", [("missing", None), ("column", "vd"), ("garbled", None), ("nan", "vd")])
+@pytest.mark.parametrize("how, column", [("missing", None), ("column", "vd"), ("column", "vreg"), ("garbled", None), ("nan", "vd")])
 def test_ramp_broken_file_fails(tmp_path, how, column):
-    t = timebase(1.2e-6, 20e-12, 30e-12)
-    write_table(tmp_path / "ramp.txt", {"time": t, "vd": short_ramp(t)})
+    t = timebase(2.2e-6, 20e-12, 30e-12)
+    write_table(tmp_path / "ramp.txt", {"time": t, "vd": short_ramp(t), "vreg": rail(t, settle=0.2e-6)})
     corrupt(tmp_path / "ramp.txt", how, column)
     with pytest.raises(MeasurementError):
         waveform.measure_ramp(tmp_path, 25.0, ramp_end=0.2e-6, ref_delay=0.1e-6)
