@@ -13,10 +13,13 @@ Iref vdd iref 20u
 Rref vdd iref 1meg
 Cref vdd iref 1p
 
-Xdut vdd 0 iref vsense vreg flosonic_regulator
-Xbias vreg 0 iref nbias vcmref vcas flosonic_bias
-Iload vreg 0 {load}
-Ccore vreg 0 {core_cap}
+* the regulator's own current is what enters at vdd and does not leave at the rail
+Vin vdd vddin dc 0
+Xdut vddin 0 iref vsense vreg flosonic_regulator
+Vrail vreg rail dc 0
+Xbias rail 0 iref nbias vcmref vcas flosonic_bias
+Iload rail 0 {load}
+Ccore rail 0 {core_cap}
 
 * break: rail, junction, sense input
 Vy junction vreg dc 0
@@ -41,7 +44,9 @@ foreach tenths 1 10
   reset
   op
   let vreg_v = v(vreg)
+  let quiescent_ua = 1e6*(i(vin)-i(vrail))
   echo "vreg_{$share}_v = $&vreg_v"
+  echo "quiescent_{$share}_ua = $&quiescent_ua"
 
   alter @vz[acmag] = 1
   alter @iz[acmag] = 0

@@ -44,8 +44,8 @@ XMcsc rcas nref csink vss sg13_lv_nmos w=4.8u l=2u ng=1
 XMcb rcas rcas vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 
 * pair replica at the pair's density over the split sources' headroom, as vcmref is made
-XMrep vrep vrep nrep vss sg13_lv_nmos w=0.96u l=0.13u ng=1
-XRoff nrep vss vss rppd w=0.5u l=125u
+XMrep vrep vrep nrep vss sg13_lv_nmos w=1.92u l=0.13u ng=1
+XRoff nrep vss vss rppd w=0.5u l=117.5u
 XCr vrep vss cap_cmim w=20u l=20u
 
 * 34 pF on the rail, which carries the supply ripple above the loop's bandwidth
