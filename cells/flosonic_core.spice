@@ -1,8 +1,9 @@
 .subckt flosonic_core vdd vss xp xn ga gb nbias pgate vcm
 
-* cross-coupled pair, 300 uA each, gm near 5 mS in moderate inversion
-XM1 xp ga sa vss sg13_lv_nmos w=72u l=0.13u ng=12
-XM2 xn gb sb vss sg13_lv_nmos w=72u l=0.13u ng=12
+* cross-coupled pair, 300 uA each, wide for a low gate-source voltage, so that vcmref and
+* the stack above the split sources fit the regulated rail at the slow corners
+XM1 xp ga sa vss sg13_lv_nmos w=144u l=0.13u ng=24
+XM2 xn gb sb vss sg13_lv_nmos w=144u l=0.13u ng=24
 
 * split sources, wide for a low saturation voltage and l=2u for output resistance,
 * which keeps the pair's dc gain under -10 dB against the 5 kohm sense
@@ -13,16 +14,17 @@ XMs2 sb nbias vss vss sg13_lv_nmos w=144u l=2u ng=24
 XChp sa sb cap_cmim w=34.5u l=34.5u
 
 * loads, six fixed fingers and three on the cmfb, l=0.5u for output resistance
-* against supply ripple, wide for 0.25 V of headroom at ss_cold
+* against supply ripple, 19 um fingers for the rail's 0.18 V of headroom; longer ones break the
+* 20 um latch-up distance to the well tie
 * the fixed part alone carries 75% of the source current, so the cmfb can never
 * starve one side of the pair into the latched state
-XMp1 xp pfix vdd vdd sg13_lv_pmos w=90u l=0.5u ng=6
-XMp2 xn pfix vdd vdd sg13_lv_pmos w=90u l=0.5u ng=6
-XMp1c xp pgate vdd vdd sg13_lv_pmos w=45u l=0.5u ng=3
-XMp2c xn pgate vdd vdd sg13_lv_pmos w=45u l=0.5u ng=3
+XMp1 xp pfix vdd vdd sg13_lv_pmos w=114u l=0.5u ng=6
+XMp2 xn pfix vdd vdd sg13_lv_pmos w=114u l=0.5u ng=6
+XMp1c xp pgate vdd vdd sg13_lv_pmos w=57u l=0.5u ng=3
+XMp2c xn pgate vdd vdd sg13_lv_pmos w=57u l=0.5u ng=3
 
 * fixed load bias, one load finger over a sink at the source density, 37.5 uA
-XMpf pfix pfix vdd vdd sg13_lv_pmos w=15u l=0.5u ng=1
+XMpf pfix pfix vdd vdd sg13_lv_pmos w=19u l=0.5u ng=1
 XMsf pcas nbias vss vss sg13_lv_nmos w=18u l=2u ng=3
 
 * cascode on the sink, gate on the drains' common mode
@@ -37,7 +39,8 @@ XCpf pfix vdd cap_cmim w=36.5u l=36.5u
 XRs1 xp vcm vss rppd w=1u l=9.4u
 XRs2 xn vcm vss rppd w=1u l=9.4u
 
-* 0.2 pF, keeps the load across the resonator inside 0.25 to 0.5 pF with the gates and the wiring (0.43 pF at tt)
-XCl xp xn cap_cmim w=11.5u l=11.5u
+* 0.15 pF, since the wider pair adds its gates; keeps the load across the resonator inside 0.25 to 0.5 pF
+* (0.46 pF at tt on the rail, schematic) and the zero-phase frequency under 0.98 of the band at ff_cold
+XCl xp xn cap_cmim w=10u l=10u
 
 .ends

@@ -1,14 +1,14 @@
 import parts
 
 # device sizes, as in the schematic (finger width and length in um)
-PAIR_FINGER, PAIR_L = 6.0, 0.13
+PAIR_FINGER, PAIR_L = 12.0, 0.13
 SOURCE_FINGER, SOURCE_L = 6.0, 2.0
-LOAD_FINGER, LOAD_L, LOAD_FIXED, LOAD_CONTROLLED = 15.0, 0.5, 6, 3
+LOAD_FINGER, LOAD_L, LOAD_FIXED, LOAD_CONTROLLED = 19.0, 0.5, 6, 3
 SINK_FINGER, SINK_L, SINK_FINGERS = 6.0, 2.0, 3
 CASCODE_L = 0.5
 SENSE_W, SENSE_L = 1.0, 9.4
 CHP_SIDE = 34.5
-CL_WIDTH, CL_LENGTH = 11.5, 11.5
+CL_WIDTH, CL_LENGTH = 10.0, 10.0
 CPF_SIDE = 36.5
 
 # Metal5 space between the capacitors, wider than the rule since Cl's bottom plate (xn) couples sideways to Chp and Cpf.
@@ -93,7 +93,7 @@ tracks = {"sa": pair_y + 0.9, "xp": pair_y + 2.3, "xn": pair_y + 3.7, "sb": pair
 active_left, active_right = islands[1][1].x, islands[-2][1].x + islands[-2][1].width
 for y in tracks.values():
     rect("Metal2", active_left, y - 0.3, active_right, y + 0.3)
-gate_lines = {"a": pair_y + 7.25, "b": pair_y + 8.15}
+gate_lines = {"a": pair_y + PAIR_FINGER + 1.25, "b": pair_y + PAIR_FINGER + 2.15}
 for y in gate_lines.values():
     rect("Metal2", active_left, y - 0.25, active_right, y + 0.25)
 
@@ -109,10 +109,10 @@ for kind, island in islands:
         rect("Metal1", side * VSS_STRAP[1], pair_y - 0.9, island.x + island.width / 2, pair_y - 0.49)
         via("Metal1", "Metal2", side * sum(VSS_STRAP) / 2, pair_y - 0.7, 1.2, 0.4)
         continue
-    poly_bar(gates[0], pair_y + 6.18, gates[1], pair_y + 6.54)
+    poly_bar(gates[0], pair_y + PAIR_FINGER + 0.18, gates[1], pair_y + PAIR_FINGER + 0.54)
     middle = (gates[0] + gates[1]) / 2
     line = gate_lines[kind[0]]
-    rect("Metal1", middle - 0.3, pair_y + 6.23, middle + 0.3, line + 0.25)
+    rect("Metal1", middle - 0.3, pair_y + PAIR_FINGER + 0.23, middle + 0.3, line + 0.25)
     via("Metal1", "Metal2", middle, line, 0.5, 0.45)
     for k in range(island.fingers + 1):
         net = ("sa", "sb")[kind[0] == "b"] if k % 2 == 0 else ("xp", "xn")[kind[k // 2] == "b"]
@@ -132,12 +132,12 @@ top_plate_tab(cl, XP_X, cl.center().y)
 bottom_plate_tab(cl, XN_X, cl.center().y)
 
 # vss straps from the array up to the sink's bar
-vss_top = pair_y + 18.5
+vss_top = pair_y + PAIR_FINGER + 12.5
 for side in (-1, 1):
     rect("Metal2", side * VSS_STRAP[0], 0.0, side * VSS_STRAP[1], vss_top)
 
 # fixed-load sink with its cascode on the right, between the pair and the loads
-sink_y = pair_y + 10.0
+sink_y = pair_y + PAIR_FINGER + 4.0
 sink_width = 0.3 + SINK_FINGERS * (SINK_L + 0.38)
 cascode_width = 0.3 + SINK_FINGERS * (CASCODE_L + 0.38)
 sink = draw.mos("nmos", SINK_FINGER, SINK_L, SINK_FINGERS, -(sink_width + 0.5 + cascode_width) / 2, sink_y)
