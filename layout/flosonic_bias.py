@@ -2,10 +2,10 @@ import parts
 
 # device sizes, as in the schematic (finger width and length in um)
 MIRROR_FINGER, MIRROR_L = 4.8, 2.0
-PMOS_FINGER, PMOS_L = 4.0, 1.0
-REPLICA_FINGER, CASCODE_FINGER, SHORT_L = 2.4, 0.7, 0.13
+PMOS_FINGER, PMOS_L = 8.0, 0.5
+REPLICA_FINGER, CASCODE_FINGER, SHORT_L = 4.8, 0.7, 0.13
 RES_W = 0.5
-RF_L, RCF_L, ROFF_L, RCAS_L = 27.0, 34.0, 50.0, 40.0
+RF_L, RCF_L, ROFF_L, RCAS_L = 27.0, 34.0, 47.0, 34.0
 CF_SIDE, CC_SIDE, CCF_SIDE, CR_SIDE, CP_SIDE = 63.2, 51.6, 36.5, 25.8, 18.3
 
 HALF_WIDTH, HEIGHT = 51.0, 131.0
@@ -73,7 +73,7 @@ rect("Metal2", VCMREF_X - 0.25, pmos_tracks["vcmref"] - 0.3, pmos[1].column(0) +
 rect("Metal2", PBIAS_X - 0.25, pmos_tracks["pbias"] - 0.3, pmos[2].column(0) + 0.15, pmos_tracks["pbias"] + 0.3)
 
 # nmos mirror: XMnp's finger beside the two of XMref, dummy islands and substrate ties at the ends
-nmos_y = 76.0
+nmos_y = 80.0
 dummy_left = draw.mos("nmos", MIRROR_FINGER, MIRROR_L, 1, -10.0, nmos_y)
 mirror = draw.mos("nmos", MIRROR_FINGER, MIRROR_L, 3, dummy_left.x + dummy_left.width + 0.5, nmos_y)
 dummy_right = draw.mos("nmos", MIRROR_FINGER, MIRROR_L, 1, mirror.x + mirror.width + 0.5, nmos_y)
@@ -174,7 +174,7 @@ top_plate_tab(cr, cr.right + 2.0, cr_tab_y)
 rect("Metal3", -HALF_WIDTH, cr_tab_y - 0.25, VCMREF_X + 0.25, cr_tab_y + 0.25)
 
 # pbias: Cp's tab, the pmos diode and XMnp's drain
-cp_tab_y = 74.0
+cp_tab_y = 78.0
 top_plate_tab(cp, cp.right + 2.0, cp_tab_y)
 vias("Metal2", "Metal3", [(PBIAS_X, pmos_tracks["pbias"]), (PBIAS_X, pbias_track)], 0.5, 0.5)
 rect("Metal3", PBIAS_X - 0.25, pmos_tracks["pbias"], PBIAS_X + 0.25, pbias_track)
