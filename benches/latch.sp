@@ -42,9 +42,10 @@ foreach case 1 2 3 4
     alterparam hold = 0
   end
   reset
-  tran 2n 5u
+  * the reference rises with the supply, and the macro settles behind nbias's 114 kHz filter by about 7 us
+  tran 2n 10u
   let vd = v(xp)-v(xn)
-  meas tran vd_end find vd at=5u
+  meas tran vd_end find vd at=10u
   let vd_mv = 1000*abs(vd_end)
   echo "case $case: |vd| = $&vd_mv mV"
   if vd_mv > worst

@@ -17,8 +17,6 @@ XMb side vshift tail vss sg13_lv_nmos w=10u l=0.5u ng=2
 XMd gate gate vdd vdd sg13_lv_pmos w=8.7u l=0.26u ng=1
 XMpass vreg gate vdd vdd sg13_lv_pmos w=936u l=0.26u ng=72
 
-* 50 kohm across the diode keeps the gate's pole up at a tenth of the load
-XRg vdd gate vss rppd w=0.5u l=96.2u
 
 * a third of the other side's current returned to the diode, which raises the dc loop gain
 XMe side side vdd vdd sg13_lv_pmos w=13u l=0.26u ng=1
@@ -27,7 +25,7 @@ XMf gate side vdd vdd sg13_lv_pmos w=4.3u l=0.26u ng=1
 * sense level shift, 4 uA over 45 kohm, so the pair compares the drains' level with the replica
 * the pass then keeps 0.45 V of gate drive at ss_cold
 XMls vshift nref vss vss sg13_lv_nmos w=1.92u l=2u ng=1
-XRh vsense vshift vss rppd w=0.5u l=86.5u
+XRh vsense vshift vss rppd w=0.5u l=114.4u
 
 * replica current, 4 uA, self-cascoded sink and cascoded source
 * without the cascodes the replica followed the supply by 30 mV
@@ -51,6 +49,6 @@ XCr vrep vss cap_cmim w=20u l=20u
 * 34 pF on the rail, which carries the supply ripple above the loop's bandwidth
 * the 200 ohm in series puts a zero near 25 MHz, for phase margin at a tenth of the load
 XCo vreg esr cap_cmim w=150u l=150u
-XResr esr vss vss rppd w=4u l=3u
+XResr esr vss vss rppd w=4u l=4u
 
 .ends
