@@ -18,7 +18,7 @@ from flosonic.data import MeasurementError, number, read_table, report, setting
 
 ROOT = Path(__file__).resolve().parent.parent
 MODULE = ROOT / "model" / "flosonic_frequency.va"
-CELLS = ("flosonic_bias", "flosonic_core", "flosonic_cmfb", "flosonic_buffer", "flosonic_open", "flosonic")
+CELLS = ("flosonic_regulator", "flosonic_bias", "flosonic_core", "flosonic_cmfb", "flosonic_buffer", "flosonic_open", "flosonic")
 
 TEMPERATURES_C = (-40, -15, 10, 35, 60, 90, 120)
 SUPPLIES_V = (1.08, 1.2, 1.32)
@@ -199,7 +199,7 @@ def block_deck(include_lines):
     ]
     lines += supply_lines("o")
     lines += [
-        "Xopen vddo 0 irefo dp dn ga gb pgate pgate rfouto flosonic_open",
+        "Xopen vddo 0 irefo dp dn ga gb pgate pgate rfouto vrego vrego flosonic_open",
         "Xmatcho rfouto vddo anto lmatch",
         "Ranto anto 0 50",
         "Vya ja dn dc 0",

@@ -236,7 +236,7 @@ def test_ngspice_refuses_failed_operating_point(tmp_path):
 
 def test_includes_only_the_cells_missing_from_the_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* extracted\n.SUBCKT flosonic_open vdd vss iref xp xn ga gb pgate_ota pgate rfout\n.ends\n")
+    netlist.write_text("* extracted\n.SUBCKT flosonic_open vdd vss iref xp xn ga gb pgate_ota pgate rfout vsense vreg\n.ends\n")
     lines = model.includes(tmp_path / "header.spice", netlist)
     included = [Path(line.split()[1]).stem for line in lines]
     assert included[:2] == ["header", "cells"]
