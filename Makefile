@@ -121,7 +121,7 @@ crossings: all layout extracted
 
 # every cell's layout from the kit's PCells, written to build/gds; the top two place the blocks' GDS
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-BLOCKS = flosonic_core flosonic_bias flosonic_cmfb flosonic_buffer
+BLOCKS = flosonic_regulator flosonic_core flosonic_bias flosonic_cmfb flosonic_buffer
 .PHONY: layout
 layout: $(BLOCKS:%=build/gds/%.gds) build/gds/flosonic_open.gds build/gds/flosonic.gds
 

@@ -50,7 +50,12 @@ XCr vrep vss cap_cmim w=20u l=20u
 
 * 34 pF on the rail, which carries the supply ripple above the loop's bandwidth
 * the 200 ohm in series puts a zero near 25 MHz, for phase margin at a tenth of the load
-XCo vreg esr cap_cmim w=150u l=150u
+* in five pieces of 72 by 62.5 um, since the kit's cap_cmim stops at 8 pF and 5625 um2
+XCo1 vreg esr cap_cmim w=72u l=62.5u
+XCo2 vreg esr cap_cmim w=72u l=62.5u
+XCo3 vreg esr cap_cmim w=72u l=62.5u
+XCo4 vreg esr cap_cmim w=72u l=62.5u
+XCo5 vreg esr cap_cmim w=72u l=62.5u
 XResr esr vss vss rppd w=4u l=3u
 
 .ends
