@@ -12,6 +12,10 @@ _, ota_x, pgate_y = pins["pgate_ota"]
 _, stub_x, _ = pins["pgate"]
 draw.rect("Metal3", ota_x, pgate_y - 0.25, stub_x, pgate_y + 0.25)
 
+# vsense onto the vreg strap at the core's loads
+_, sense_x, sense_y = pins["vsense"]
+draw.via("Metal3", "Metal5", sense_x, sense_y, 0.5, 0.5)
+
 for name in ("vdd", "vss", "iref", "xp", "xn", "rfout"):
     draw.label(pins[name][0], name, *pins[name][1:])
 

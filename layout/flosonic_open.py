@@ -1,17 +1,18 @@
 import parts
 
-# bias below the core, buffer above it, OTA on the left beside the loads and the sense resistors
-GAP_BELOW, GAP_ABOVE, GAP_LEFT = 3.0, 4.0, 4.0
-EDGE = 73.0
+# regulator below the bias, bias below the core, buffer above it, OTA on the left beside the loads and the sense resistors
+GAP_BELOW, GAP_ABOVE, GAP_LEFT, GAP_REGULATOR = 3.0, 4.0, 4.0, 3.0
 
 # xp and xn leave at the two side edges in the gap under the buffer, mirror images of each other,
 # each over a vss shield of Metal3 so that the supply and bias lines that cross below them do not couple
 EXIT_Y_OFFSET = 2.0
 
 # vertical lines at the sides, on Metal2 where they pass under the xp and xn exits
+# vreg rises on Metal5 beside the bias block and stops at the core, below the exits
 VSS_TRUNK = (-71.5, -68.5)
 VDD_TRUNK = (68.5, 71.5)
-NBIAS_RIGHT_X, VCAS_X = 58.0, 63.0
+VREG_TRUNK = (52.0, 56.0)
+NBIAS_RIGHT_X, VSENSE_X, VCAS_X = 58.0, 60.5, 63.0
 
 draw = parts.Drawing("flosonic_open")
 rect, label, via, stack = draw.rect, draw.label, draw.via, draw.stack
@@ -23,6 +24,11 @@ core_top = core_box.top
 bias_height = parts.box("flosonic_bias").height()
 bias_y = -GAP_BELOW - bias_height
 bias, bias_box = draw.block("flosonic_bias", 0.0, bias_y)
+
+# regulator, its vreg rail under the bias block's bottom rail
+regulator_y = bias_y - GAP_REGULATOR - parts.box("flosonic_regulator").height()
+regulator, regulator_box = draw.block("flosonic_regulator", 0.0, regulator_y)
+EDGE = max(73.0, regulator_box.right)
 
 # OTA, with its pgate level with the core's pgate bar and its vcm level with the core's vcm bar
 cmfb_width = parts.box("flosonic_cmfb").width()
@@ -98,9 +104,16 @@ for side in (-1, 1):
     stack("Metal1", "Metal3", side * 20.0 - 0.5, exit_y - 0.9, side * 20.0 + 0.5, exit_y + 0.9)
     rect("Metal1", side * 20.0 - 0.5, exit_y, side * 20.0 + 0.5, buffer_y + 1.4)
 
+# vss and vdd from the regulator's top edge into the side trunks
+turn_y = regulator_box.top + GAP_REGULATOR / 2
+for name, trunk, top in (("vss", VSS_TRUNK, buffer_y + 1.8), ("vdd", VDD_TRUNK, buffer_top)):
+    x, y = pin(regulator, name)
+    rect("Metal2", x - 1.5, y, x + 1.5, turn_y + 1.0)
+    rect("Metal2", min(x - 1.5, trunk[0]), turn_y - 1.0, max(x + 1.5, trunk[1]), turn_y + 1.0)
+    rect("Metal2", trunk[0], turn_y - 1.0, trunk[1], top)
+
 # vss: the bias block's top rail to the core's bar, the left trunk to every block
 vss_trunk_x = sum(VSS_TRUNK) / 2
-rect("Metal2", VSS_TRUNK[0], bias_y + bias_height - 2.0, VSS_TRUNK[1], buffer_y + 1.8)
 rect("Metal1", VSS_TRUNK[0], bias_y + bias_height - 2.0, bias_box.left, bias_y + bias_height)
 stack("Metal1", "Metal2", VSS_TRUNK[0], bias_y + bias_height - 2.0, VSS_TRUNK[1], bias_y + bias_height)
 for x in (-12.0, 12.0):
@@ -110,28 +123,48 @@ stack("Metal1", "Metal2", VSS_TRUNK[0], cmfb_y, VSS_TRUNK[1], cmfb_y + 2.0)
 rect("Metal1", VSS_TRUNK[0], buffer_y, buffer_box.left, buffer_y + 1.8)
 stack("Metal1", "Metal2", VSS_TRUNK[0], buffer_y, VSS_TRUNK[1], buffer_y + 1.8)
 
-# vdd: the right trunk to the bias block's bottom rail, the buffer's top rail, and the core and OTA
-# through Metal5 from the core's Cpf bottom plate, which is on vdd
-rect("Metal2", VDD_TRUNK[0], bias_y, VDD_TRUNK[1], buffer_top)
-rect("Metal1", bias_box.right, bias_y, VDD_TRUNK[1], bias_y + 2.0)
-stack("Metal1", "Metal2", VDD_TRUNK[0], bias_y, VDD_TRUNK[1], bias_y + 2.0)
+# vdd: the right trunk to the buffer's top rail
 rect("Metal1", buffer_box.right, buffer_top - 1.8, VDD_TRUNK[1], buffer_top)
 stack("Metal1", "Metal2", VDD_TRUNK[0], buffer_top - 1.8, VDD_TRUNK[1], buffer_top)
-VDD_STRAP_Y = 70.0
-rect("Metal5", 17.5, VDD_STRAP_Y - 1.0, VDD_TRUNK[1], VDD_STRAP_Y + 1.0)
-stack("Metal2", "Metal5", VDD_TRUNK[0], VDD_STRAP_Y - 1.0, VDD_TRUNK[1], VDD_STRAP_Y + 1.0)
+
+# vreg: the regulator's rail onto the bias block's bottom rail, and the trunk from there to the core and OTA
+# through Metal5 from the core's Cpf bottom plate, which is on the supply
+_, _, vreg_y = regulator["vreg"]
+rect("Metal1", bias_box.left, vreg_y - 1.0, bias_box.right, bias_y + 2.0)
+rect("Metal1", bias_box.right, bias_y, VREG_TRUNK[1], bias_y + 2.0)
+stack("Metal1", "Metal5", VREG_TRUNK[0], bias_y, VREG_TRUNK[1], bias_y + 2.0)
+VREG_STRAP_Y = 70.0
+rect("Metal5", VREG_TRUNK[0], bias_y, VREG_TRUNK[1], VREG_STRAP_Y + 1.0)
+rect("Metal5", 17.5, VREG_STRAP_Y - 1.0, VREG_TRUNK[1], VREG_STRAP_Y + 1.0)
 cmfb_rail_y = cmfb_box.top - 1.0
 rect("Metal5", cmfb_x - 16.0, cmfb_rail_y - 0.7, -17.5, cmfb_rail_y + 0.7)
 stack("Metal1", "Metal5", cmfb_x - 17.0, cmfb_rail_y - 0.7, cmfb_x - 15.0, cmfb_rail_y + 0.7)
 
-# iref down to the bottom edge
+# vsense up the right side to a stub under the vreg strap beside the core's loads, where flosonic joins them
+x, y = pin(regulator, "vsense")
+vsense_y = regulator_box.top + 1.0
+rect("Metal3", x - 0.25, y, x + 0.25, vsense_y + 0.25)
+via("Metal2", "Metal3", x, vsense_y, 0.5, 0.5)
+rect("Metal2", x - 0.25, vsense_y - 0.25, VSENSE_X + 0.25, vsense_y + 0.25)
+rect("Metal2", VSENSE_X - 0.25, vsense_y - 0.25, VSENSE_X + 0.25, VREG_STRAP_Y + 0.25)
+via("Metal2", "Metal3", VSENSE_X, VREG_STRAP_Y, 0.5, 0.5)
+VSENSE_STUB_END = 19.5
+rect("Metal3", VSENSE_STUB_END, VREG_STRAP_Y - 0.25, VSENSE_X + 0.25, VREG_STRAP_Y + 0.25)
+
+# iref from the bias block's pin across the gap to the regulator's column, which runs to the bottom edge
 x, y = pin(bias, "iref")
-rect("Metal3", x - 0.3, bias_y - 1.0, x + 0.3, y)
+iref_x, iref_y = pin(regulator, "iref")
+iref_gap_y = regulator_box.top + 2.0
+rect("Metal3", x - 0.3, iref_gap_y - 0.25, x + 0.3, y)
+rect("Metal3", iref_x - 0.25, iref_gap_y - 0.25, x + 0.3, iref_gap_y + 0.25)
+rect("Metal3", iref_x - 0.25, iref_y, iref_x + 0.25, iref_gap_y + 0.25)
 
 # ports
 label("Metal2", "vss", vss_trunk_x, 20.0)
 label("Metal2", "vdd", sum(VDD_TRUNK) / 2, 20.0)
-label("Metal3", "iref", x, bias_y - 0.7)
+label("Metal3", "iref", iref_x, regulator_box.bottom + 0.3)
+label("Metal5", "vreg", sum(VREG_TRUNK) / 2, 0.0)
+label("Metal3", "vsense", VSENSE_STUB_END + 0.3, VREG_STRAP_Y)
 label("Metal2", "ga", *core["ga"][1:])
 label("Metal2", "gb", *core["gb"][1:])
 label("Metal3", "pgate", PGATE_STUB_END + 0.3, pgate_y)
