@@ -136,7 +136,8 @@ via("Metal1", "Metal4", side_x, pass_y + 6.0, 0.29, 0.6)
 sink_top = gate_y - 3.7
 sinks = dict(zip(SINKS, row("nmos", [(finger, SINK_L, fingers) for finger, fingers in SINKS.values()],
                             -40.0, None, 1.0, top=sink_top)))
-vss_bar = (sink_top - 9.6 - 3.0, sink_top - 9.6 - 1.0)
+sink_bottom = sink_top - max(finger for finger, _ in SINKS.values())
+vss_bar = (sink_bottom - 3.0, sink_bottom - 1.0)
 rect("Metal1", VSS_X - 1.5, vss_bar[0], 56.0, vss_bar[1])
 pcell("ptap1", VSS_X, (vss_bar[0] + vss_bar[1]) / 2 - 0.35, w=f"{round(56.0 - 1.0 - VSS_X, 3)}u", l="0.7u")
 stack("Metal1", "Metal2", VSS_X - 1.5, vss_bar[0], VSS_X + 1.5, vss_bar[1])
