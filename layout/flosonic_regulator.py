@@ -29,7 +29,7 @@ IREF_X, VSENSE_X, GATE_X = -47.0, -52.0, -42.0
 draw = parts.Drawing("flosonic_regulator")
 rect, label, stack, via = draw.rect, draw.label, draw.stack, draw.via
 poly_bar, pcell, mim = draw.poly_bar, draw.pcell, draw.mim
-top_plate_tab, bottom_plate_tab = draw.top_plate_tab, draw.bottom_plate_tab
+top_plate_tab = draw.top_plate_tab
 
 
 def vias(lower, upper, points, width=0.29, height=0.6):
