@@ -236,12 +236,12 @@ via("Metal1", "Metal3", IREF_X, foot, 0.5, 0.5)
 rect("Metal3", IREF_X - 0.25, 0.0, IREF_X + 0.25, HEIGHT)
 
 # replica: XMrep over XRoff, and the cascoded pmos source beside it
-rep_y = pair_y + 4.0
+rep_y = pair_y + 3.0
 xmrep = draw.mos("nmos", XMREP_FINGER, XMREP_L, 1, 18.0, rep_y)
 left, right = xmrep.gate(1)
 rep_top = rep_y + XMREP_FINGER
 poly_bar(left - 0.2, rep_top + 0.18, right + 0.2, rep_top + 0.54)
-rect("Metal1", xmrep.column(0) - 0.145, rep_y + 0.18, xmrep.column(0) + 0.24, rep_top + 0.6)
+rect("Metal1", xmrep.column(0) - 0.145, rep_y + 0.18, xmrep.column(0) + 0.145, rep_top + 0.6)
 via("Metal1", "Metal3", xmrep.column(0), rep_y + 0.48, 0.29, 0.6)
 rect("Metal3", xmrep.column(0) - 0.25, vrep_y, xmrep.column(0) + 0.25, rep_y + 0.48)
 roff_x = xmrep.column(1) - RES_W / 2
