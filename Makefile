@@ -68,40 +68,51 @@ HALF_RUN ?= $(HALF_BENCHES)
 halfstep: all layout extracted $(HALF)/halfstep.toml
 	signoff sim $(HALF)/halfstep.toml $(HALF_RUN) --corner $(HALF_CORNERS) --samples 0 -j 3 --out $(HALF)/run/$(subst $(comma),_,$(HALF_CORNERS))
 
-# large-signal pushing from settled steady runs at both supply ends, at the bench's step and at half of it
+# large-signal pushing from settled steady runs at both supply ends, at the bench's step, at half of it,
+# and at the bench's step without the reference's 1 Mohm
 # a failed row (exit 1) still leaves its frequencies, and the table stops on any that is missing
 PUSH = build/pushing
 PUSH_CORNERS = tt ss_hot ss_cold ff_cold
-PUSH_JOBS ?= 3
+PUSH_JOBS ?= 2
+# e.g. make pushing PUSH_RUNS="step no_rref"; the table compares each run with step
+PUSH_RUNS ?= step half no_rref
 # e.g. make pushing PUSH_FLAGS=--schematic
 PUSH_FLAGS ?=
+PUSH_CONFIG_step = signoff/flosonic.toml
+PUSH_CONFIG_half = $(HALF)/halfstep.toml
+PUSH_CONFIG_no_rref = $(PUSH)/no_rref.toml
+PUSH_DECK_step = benches/steady.sp
+PUSH_DECK_half = $(HALF)/steady.sp
+PUSH_DECK_no_rref = $(PUSH)/steady_no_rref.sp
 comma = ,
 space = $() $()
-pushing: all layout extracted $(HALF)/halfstep.toml
+
+# the steady bench without Rref, so that only the ideal 20 uA feeds the reference
+$(PUSH)/no_rref.toml: signoff/flosonic.toml benches/steady.sp
+	mkdir -p $(PUSH)
+	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#parts/#$(CURDIR)/benches/parts/#' \
+	    -e '/^Rref vdd iref 1meg$$/d' benches/steady.sp > $(PUSH_DECK_no_rref)
+	test $$(grep -c '^Rref ' benches/steady.sp) -eq 1 && test $$(grep -c '^Rref ' $(PUSH_DECK_no_rref)) -eq 0 || \
+	  { echo "benches/steady.sp: no line 'Rref vdd iref 1meg' to remove" >&2; exit 1; }
+	sed -n '1,/^\[spice\]/p' signoff/flosonic.toml > $@.new
+	sed -n '/^options/p' signoff/flosonic.toml >> $@.new
+	printf '[[bench]]\nname = "steady"\ndeck = "$(PUSH_DECK_no_rref)"\npost = "python3 -m flosonic.post steady"\n' >> $@.new
+	mv $@.new $@
+
+pushing: all layout extracted $(HALF)/halfstep.toml $(PUSH)/no_rref.toml
 	awk '/^tran /{step = $$2} END{sub(/p$$/, "", step); if (step == "" || step + 0 > 10) {print "benches/steady.sp: measuring step of " step "p, over 10 ps" > "/dev/stderr"; exit 1}}' benches/steady.sp
-	signoff sim signoff/flosonic.toml steady --corner $(subst $(space),$(comma),$(PUSH_CORNERS)) --at vdd=1.08,1.32 \
-	  --samples 0 -j $(PUSH_JOBS) $(PUSH_FLAGS) --out $(PUSH)/step || test $$? -eq 1
-	signoff sim $(HALF)/halfstep.toml steady --corner $(subst $(space),$(comma),$(PUSH_CORNERS)) --at vdd=1.08,1.32 \
-	  --samples 0 -j $(PUSH_JOBS) $(PUSH_FLAGS) --out $(PUSH)/half || test $$? -eq 1
+	for run in $(PUSH_RUNS); do \
+	  case $$run in step) config=$(PUSH_CONFIG_step);; half) config=$(PUSH_CONFIG_half);; no_rref) config=$(PUSH_CONFIG_no_rref);; \
+	    *) echo "PUSH_RUNS: no run '$$run'" >&2; exit 1;; esac; \
+	  signoff sim $$config steady --corner $(subst $(space),$(comma),$(PUSH_CORNERS)) --at vdd=1.08,1.32 \
+	    --samples 0 -j $(PUSH_JOBS) $(PUSH_FLAGS) --out $(PUSH)/$$run || test $$? -eq 1 || exit 1; \
+	done
 	@test $$(for file in $(PUSH)/*/spec/steady/*/cells.spice; do tail -n +2 $$file | md5sum; done | sort -u | wc -l) -eq 1 || \
 	  { echo "$(PUSH): the cells changed between runs" >&2; exit 1; }
-	@printf '%-8s %-7s %18s %18s %12s %12s\n' corner step f_1080_hz f_1320_hz pushing_ppm change_ppm
-	@for corner in $(PUSH_CORNERS); do \
-	  for run in step half; do \
-	    deck=benches/steady.sp; test $$run = step || deck=$(HALF)/steady.sp; \
-	    step=$$(awk '/^tran /{step = $$2} END{print step}' $$deck); \
-	    for supply in 1.08 1.32; do \
-	      log=$(PUSH)/$$run/spec/steady/$${corner}_vdd_$$supply/post.log; \
-	      f=$$(awk '$$1 == "f_hz" && $$2 == "=" {print $$3}' $$log 2>/dev/null); \
-	      test -n "$$f" || { echo "$$log: no f_hz" >&2; cat $$log >&2; exit 1; }; \
-	      eval f_$${supply%.*}$${supply#*.}=$$f; \
-	    done; \
-	    pushing=$$(awk -v low=$$f_108 -v high=$$f_132 'BEGIN{printf "%.3f", (high - low) / ((high + low) / 2) * 1e6}'); \
-	    change=""; test $$run = step || change=$$(awk -v a=$$pushing -v b=$$pushed 'BEGIN{printf "%+.3f", a - b}'); \
-	    pushed=$$pushing; \
-	    printf '%-8s %-7s %18s %18s %12s %12s\n' $$corner $${step%p}ps $$f_108 $$f_132 $$pushing "$$change"; \
-	  done; \
-	done
+	$(PYTHON) -m flosonic.pushing --folder $(PUSH) --corners $(PUSH_CORNERS) \
+	  $(foreach run,$(PUSH_RUNS),--run $(run)=$(PUSH_DECK_$(run))) > $(PUSH)/table.txt.new
+	mv $(PUSH)/table.txt.new $(PUSH)/table.txt
+	cat $(PUSH)/table.txt
 
 # the shortest bench of each block once at each crossing of the supply, temperature, process and passive ranges, on two cores
 CROSSINGS = ff_hot_low_supply ss_cold_high_supply ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
