@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup check test signoff demo corners halfstep pushing clean crossings ripple-frequencies model-record plots startup
+.PHONY: all setup check test signoff demo corners halfstep pushing clean crossings ripple-frequencies model-record plots startup temperature-record
 
 all: benches/parts/saw_bvd.spice
 
@@ -167,8 +167,9 @@ ripple-frequencies: all layout extracted
 
 # the model's frequency from -40 to 120 C at 1.08, 1.2 and 1.32 V at each corner, fitted by the model bench
 MODEL_RECORD = build/model_record
+MODEL_JOBS ?= 4
 model-record: all layout extracted
-	signoff sim signoff/flosonic.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out $(MODEL_RECORD)/run
+	signoff sim signoff/flosonic.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j $(MODEL_JOBS) --out $(MODEL_RECORD)/run
 	$(PYTHON) -m flosonic.model record $(MODEL_RECORD)/run/spec/model $(MODEL_RECORD)/frequency.csv
 
 # the datasheet's plots in doc/plots, from runs of the extracted macro
@@ -197,3 +198,14 @@ startup: all layout extracted
 	sed -n '/^options/p' signoff/flosonic.toml >> $(STARTUP)/startup.toml
 	printf '[[bench]]\nname = "startup"\ndeck = "$(STARTUP)/startup.sp"\npost = "python3 -m flosonic.startup"\n' >> $(STARTUP)/startup.toml
 	signoff sim $(STARTUP)/startup.toml startup --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out $(STARTUP_OUT)
+
+# settled steady runs at three temperatures at tt on the extracted macro, beside the model's frequency at 1.2 V
+# a failed row (exit 1) still leaves its frequencies, and the table stops on any that is missing
+TEMP_RECORD = build/temperature_record
+TEMP_RECORD_C = -40 25 120
+temperature-record: model-record
+	rm -rf $(TEMP_RECORD)/run
+	signoff sim signoff/flosonic.toml steady --corner tt --at temp=$(subst $(space),$(comma),$(TEMP_RECORD_C)) \
+	  --samples 0 -j 2 --out $(TEMP_RECORD)/run || test $$? -eq 1
+	$(PYTHON) -m flosonic.temperature $(TEMP_RECORD)/run/spec/steady $(MODEL_RECORD)/frequency.csv $(TEMP_RECORD)/table.md \
+	  --corner tt --temperatures $(TEMP_RECORD_C)
