@@ -78,7 +78,8 @@ def markdown(table, corner):
     for row in table:
         lines.append(f"| {row['temp_c']:g} | {row['f_hz']:.1f} | {row['band']:.5f} | {row['model_hz']:.1f} "
                      f"| {row['model_offset_ppm']:+.2f} |")
-    lines += ["", f"The model's offset spans {max(offsets) - min(offsets):.2f} ppm over "
+    lines += ["", "model_offset_ppm is the model's frequency over the oscillation's, less one, in ppm.",
+              f"The offset spans {max(offsets) - min(offsets):.2f} ppm over "
               f"{min(row['temp_c'] for row in table):g} to {max(row['temp_c'] for row in table):g} C."]
     return "\n".join(lines) + "\n"
 

@@ -52,7 +52,7 @@ def test_offset_sign_and_order(tmp_path, cold, hot):
     assert [row["model_offset_ppm"] for row in table] == pytest.approx([cold, 0.0, hot], abs=1e-4)
     text = temperature.markdown(table, "tt")
     assert f"| -40 | 409000000.0 | 0.95860 | {OSCILLATION[-40.0] * (1 + cold * 1e-6):.1f} | {cold:+.2f} |" in text
-    assert "spans 70.00 ppm over -40 to 120 C" in text
+    assert "offset spans 70.00 ppm over -40 to 120 C" in text
 
 
 def test_command_line_writes_the_table(tmp_path, capsys):
