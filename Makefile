@@ -182,11 +182,17 @@ plots: model-record
 	$(PYTHON) doc/plots.py $(PLOTS) $(MODEL_RECORD)/frequency.csv
 	$(PYTHON_EXE) doc/layout_picture.py flosonic
 
-# the ramp bench stretched to 20 us with the supply current, for the datasheet's start-up figures
+# the ramp bench stretched to 20 us, with the supply current on the extracted macro for the datasheet's start-up
+# figures, and with each branch's current on the schematic, since the extraction renumbers the devices
 STARTUP = build/startup
 STARTUP_OUT ?= $(STARTUP)/run
+STARTUP_SCHEMATIC_OUT ?= $(STARTUP)/schematic
+STARTUP_CORNERS ?= tt ss_hot ss_cold ff_cold
 startup: all layout extracted
 	mkdir -p $(STARTUP)
+	@# the reference may be the ideal 20 uA or rise with the supply, and the record takes it as the bench has it
+	test $$(grep -Ec '^Iref vdd iref (20u|pwl\(0 0 1u 20u\))$$' benches/ramp.sp) -eq 1 || \
+	  { echo "benches/ramp.sp: no reference 'Iref vdd iref 20u' or 'Iref vdd iref pwl(0 0 1u 20u)'" >&2; exit 1; }
 	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#parts/#$(CURDIR)/benches/parts/#' \
 	    -e 's#^tran 40p 10u 0 40p$$#tran 40p 20u 0 40p#' \
 	    -e 's#^save v(xp) v(xn)$$#save v(xp) v(xn) i(vsup)#' \
@@ -194,10 +200,22 @@ startup: all layout extracted
 	    benches/ramp.sp > $(STARTUP)/startup.sp
 	test $$(grep -Ec '^(tran 40p 20u 0 40p|save v\(xp\) v\(xn\) i\(vsup\)|wrdata startup.txt vd idd)$$' $(STARTUP)/startup.sp) -eq 3 || \
 	  { echo "benches/ramp.sp: no 10 us transient, save or wrdata line to replace" >&2; exit 1; }
+	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#parts/#$(CURDIR)/benches/parts/#' \
+	    -e 's#^tran 40p 10u 0 40p$$#tran 40p 20u 0 40p#' \
+	    -e "s#^save v(xp) v(xn)\$$#$$($(PYTHON) -m flosonic.startup --deck-line save)#" \
+	    -e "s#^wrdata ramp.txt vd\$$#$$($(PYTHON) -m flosonic.startup --deck-line write)#" \
+	    benches/ramp.sp > $(STARTUP)/branches.sp
+	test $$(grep -Ec '^(tran 40p 20u 0 40p|save v\(xp\) v\(xn\) i\(vsup\) @.*|wrdata branches.txt vd idd .*)$$' $(STARTUP)/branches.sp) -eq 3 || \
+	  { echo "$(STARTUP)/branches.sp: no 20 us transient, or no branch save or wrdata line from flosonic.startup" >&2; exit 1; }
 	sed -n '1,/^\[spice\]/p' signoff/flosonic.toml > $(STARTUP)/startup.toml
 	sed -n '/^options/p' signoff/flosonic.toml >> $(STARTUP)/startup.toml
 	printf '[[bench]]\nname = "startup"\ndeck = "$(STARTUP)/startup.sp"\npost = "python3 -m flosonic.startup"\n' >> $(STARTUP)/startup.toml
-	signoff sim $(STARTUP)/startup.toml startup --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out $(STARTUP_OUT)
+	printf '[[bench]]\nname = "branches"\ndeck = "$(STARTUP)/branches.sp"\npost = "python3 -m flosonic.startup --branches"\n' >> $(STARTUP)/startup.toml
+	signoff sim $(STARTUP)/startup.toml startup --corner $(subst $(space),$(comma),$(STARTUP_CORNERS)) --samples 0 -j 2 --out $(STARTUP_OUT)
+	signoff sim $(STARTUP)/startup.toml branches --schematic --corner $(subst $(space),$(comma),$(STARTUP_CORNERS)) --samples 0 -j 2 \
+	  --out $(STARTUP_SCHEMATIC_OUT)
+	@echo "startup: supply current of the extracted macro in $(STARTUP_OUT)/spec/startup"
+	@echo "branches: each branch's current, and the total, of the schematic in $(STARTUP_SCHEMATIC_OUT)/spec/branches"
 
 # settled steady runs at three temperatures at tt on the extracted macro, beside the model's frequency at 1.2 V
 # a failed row (exit 1) still leaves its frequencies, and the table stops on any that is missing

@@ -16,6 +16,17 @@ FINAL_S = 2e-6
 AMPLITUDE_FRACTION = 0.9
 CURRENT_WINDOW_S = 100e-9
 
+# supply current of each branch, summed over its devices; a conducting PMOS's ids is positive too
+BRANCHES = {
+    "buffer": ("xbuffer.xmt.nsg13_lv_nmos",),
+    "core_sources": ("xcore.xms1.nsg13_lv_nmos", "xcore.xms2.nsg13_lv_nmos"),
+    "core_fixed_bias": ("xcore.xmsf.nsg13_lv_nmos",),
+    "ota": ("xcmfb.xmt.nsg13_lv_nmos",),
+    "bias": ("xbias.xmref.nsg13_lv_nmos", "xbias.xmpp.nsg13_lv_pmos", "xbias.xmpr.nsg13_lv_pmos",
+             "xbias.xmpc.nsg13_lv_pmos"),
+}
+PROBE = "@n.xdut.xopen.{}[ids]"
+
 
 def band_passed(t, vd, temp_c):
     """The differential voltage on an even grid, band-passed as the growth measurement does."""
@@ -115,6 +126,7 @@ def startup(t, vd, idd, temp_c, ramp_start=0.0, ramp_end=1e-6):
         raise MeasurementError(f"startup: frequency still drifts by {drift:+.1f} ppm across the final {FINAL_S * 1e6:g} us")
 
     idd_startup, idd_startup_at = largest_window_average(t, idd, ramp_end, CURRENT_WINDOW_S)
+    idd_peak, idd_peak_at = largest_window_average(t, idd, t[0], CURRENT_WINDOW_S)
     idd_final = waveform.average(t, idd, t[-1] - FINAL_S, t[-1])
 
     return {
@@ -123,10 +135,38 @@ def startup(t, vd, idd, temp_c, ramp_start=0.0, ramp_end=1e-6):
         "idd_startup_ma": idd_startup * 1e3,
         "idd_final_ma": idd_final * 1e3,
         "idd_startup_at_us": (idd_startup_at - ramp_start) * 1e6,
+        "idd_peak_ma": idd_peak * 1e3,
+        "idd_peak_at_us": (idd_peak_at + CURRENT_WINDOW_S / 2 - ramp_start) * 1e6,
         "f_final_hz": f_final,
         "vd_final_v": amplitude,
         "envelope_rate_per_us": rate * 1e-6,
     }
+
+
+def branch_currents(t, idd, branches, ramp_start=0.0):
+    """Largest 100 ns mean of each branch's current and of the total, timed at the window's centre, and their final means."""
+    if t[-1] - t[0] < FINAL_S + CURRENT_WINDOW_S:
+        raise MeasurementError(f"branches: record {t[0]:g} to {t[-1]:g} s is shorter than the final {FINAL_S * 1e6:g} us")
+    if not branches:
+        raise MeasurementError("branches: no branch currents")
+
+    figures = {}
+    for name, current in [*branches.items(), ("total", idd)]:
+        peak, start = largest_window_average(t, current, t[0], CURRENT_WINDOW_S)
+        figures[f"{name}_peak_ma"] = peak * 1e3
+        figures[f"{name}_peak_at_us"] = (start + CURRENT_WINDOW_S / 2 - ramp_start) * 1e6
+        figures[f"{name}_final_ma"] = waveform.average(t, current, t[-1] - FINAL_S, t[-1]) * 1e3
+    return figures
+
+
+def deck_line(kind, branches=BRANCHES):
+    """The ramp deck's save line, or its lines that write the branch table, joined by a literal \\n for sed."""
+    if kind == "save":
+        probes = [PROBE.format(device) for devices in branches.values() for device in devices]
+        return " ".join(["save v(xp) v(xn) i(vsup)", *probes])
+    lines = [f"let {name} = {' + '.join(PROBE.format(device) for device in devices)}" for name, devices in branches.items()]
+    lines += ["let idd = -i(vsup)", " ".join(["wrdata branches.txt vd idd", *branches])]
+    return "\\n".join(lines)
 
 
 def measure(directory, temp_c, ramp_start=0.0, ramp_end=1e-6):
@@ -134,18 +174,33 @@ def measure(directory, temp_c, ramp_start=0.0, ramp_end=1e-6):
     return startup(table["time"], table["vd"], table["idd"], temp_c, ramp_start, ramp_end)
 
 
+def measure_branches(directory, names=tuple(BRANCHES), ramp_start=0.0):
+    table = read_table(Path(directory) / "branches.txt", ["idd", *names], "time", min_rows=10)
+    return branch_currents(table["time"], table["idd"], {name: table[name] for name in names}, ramp_start)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m flosonic.startup",
                                      description="Settling time and start-up current from a long supply-ramp run.")
     parser.add_argument("dir", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder holding startup.txt (default: $SIGNOFF_DIR)")
+                        help="run folder holding startup.txt, or branches.txt (default: $SIGNOFF_DIR)")
     parser.add_argument("--ramp-start", type=float, default=0.0, help="start of the supply ramp, s")
     parser.add_argument("--ramp-end", type=float, default=1e-6, help="end of the supply ramp, s")
+    kind = parser.add_mutually_exclusive_group()
+    kind.add_argument("--branches", action="store_true",
+                      help="read branches.txt and report each branch's largest current in place of the start-up")
+    kind.add_argument("--deck-line", choices=["save", "write"], help="print the ramp deck's line for the branch table")
     arguments = parser.parse_args(argv)
+
+    if arguments.deck_line:
+        print(deck_line(arguments.deck_line))
+        return 0
 
     def figures():
         if not arguments.dir:
             raise MeasurementError("no run folder given and SIGNOFF_DIR is not set")
+        if arguments.branches:
+            return measure_branches(arguments.dir, ramp_start=arguments.ramp_start)
         return measure(arguments.dir, temperature(), arguments.ramp_start, arguments.ramp_end)
 
     return report("flosonic.startup", figures)

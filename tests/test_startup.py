@@ -196,3 +196,121 @@ def test_missing_folder_or_temperature_fails(tmp_path, capsys, monkeypatch):
     assert startup.main([str(tmp_path)]) == 1
     errors = capsys.readouterr().err
     assert "SIGNOFF_DIR" in errors and "SIGNOFF_TEMP" in errors
+
+
+# branch currents
+
+BRANCH_END = 8e-6
+
+
+def branch_record(bumps, end=BRANCH_END):
+    """Branch currents of 0.3 mA, each with Gaussian bumps of 0.3 us, and their sum."""
+    t = np.arange(0, end, STEP)
+    settled = np.full_like(t, 0.3e-3)
+    branches = {}
+    for name, at, height in bumps:
+        branches[name] = branches.get(name, settled) + height * np.exp(-(((t - at) / 0.3e-6) ** 2))
+    return t, sum(branches.values()), branches
+
+
+def bump_mean(height, at, settled=0.3e-3):
+    width = startup.CURRENT_WINDOW_S
+    s = np.linspace(at - width / 2, at + width / 2, 2001)
+    return (settled + height * np.mean(np.exp(-(((s - at) / 0.3e-6) ** 2)))) * 1e3
+
+
+def test_branch_peak_and_time():
+    t, idd, branches = branch_record([("buffer", 2.5e-6, 0.4e-3)])
+    figures = startup.branch_currents(t, idd, branches)
+    assert figures["buffer_peak_ma"] == pytest.approx(bump_mean(0.4e-3, 2.5e-6), rel=1e-3)
+    assert figures["buffer_peak_at_us"] == pytest.approx(2.5, abs=0.01)
+    assert figures["buffer_final_ma"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_branch_time_from_the_ramp_start():
+    t, idd, branches = branch_record([("ota", 3e-6, 0.2e-3)])
+    figures = startup.branch_currents(t, idd, branches, ramp_start=1e-6)
+    assert figures["ota_peak_at_us"] == pytest.approx(2.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.6e-3, 0.2e-3), (0.2e-3, 0.6e-3)])
+def test_each_branch_keeps_its_own_peak(first, second):
+    t, idd, branches = branch_record([("buffer", 2e-6, first), ("core_sources", 4e-6, second)])
+    figures = startup.branch_currents(t, idd, branches)
+    assert figures["buffer_peak_ma"] == pytest.approx(bump_mean(first, 2e-6), rel=1e-3)
+    assert figures["buffer_peak_at_us"] == pytest.approx(2.0, abs=0.01)
+    assert figures["core_sources_peak_ma"] == pytest.approx(bump_mean(second, 4e-6), rel=1e-3)
+    assert figures["core_sources_peak_at_us"] == pytest.approx(4.0, abs=0.01)
+
+    # the total holds both branches' 0.3 mA and the larger bump
+    at = 2e-6 if first > second else 4e-6
+    assert figures["total_peak_ma"] == pytest.approx(bump_mean(max(first, second), at, 0.6e-3), rel=2e-3)
+    assert figures["total_peak_at_us"] == pytest.approx(at * 1e6, abs=0.02)
+    assert figures["total_final_ma"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_peak_during_the_ramp_counts():
+    t, idd, branches = branch_record([("bias", 0.6e-6, 1e-3), ("buffer", 4e-6, 0.1e-3)])
+    figures = startup.branch_currents(t, idd, branches)
+    assert figures["bias_peak_ma"] == pytest.approx(bump_mean(1e-3, 0.6e-6), rel=1e-3)
+    assert figures["bias_peak_at_us"] == pytest.approx(0.6, abs=0.01)
+    assert figures["total_peak_at_us"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_supply_peak_of_the_whole_record():
+    figures = measure(bumps=((0.5e-6, 2e-3), (5e-6, 0.2e-3)))
+
+    # the ramp under the bump moves its largest mean a little later, found here on a fine grid
+    centres = np.linspace(0.4e-6, 0.7e-6, 3001)
+    s = centres[:, None] + np.linspace(-0.5, 0.5, 201) * startup.CURRENT_WINDOW_S
+    means = np.mean(IDD_FINAL * s / 1e-6 + 2e-3 * np.exp(-(((s - 0.5e-6) / 0.3e-6) ** 2)), axis=1)
+    assert figures["idd_peak_ma"] == pytest.approx(np.max(means) * 1e3, rel=1e-3)
+    assert figures["idd_peak_at_us"] == pytest.approx(centres[np.argmax(means)] * 1e6, abs=0.01)
+
+
+def test_short_branch_record_fails():
+    t, idd, branches = branch_record([("buffer", 1e-6, 0.1e-3)], end=2e-6)
+    with pytest.raises(MeasurementError, match="shorter"):
+        startup.branch_currents(t, idd, branches)
+
+
+def test_deck_lines_follow_the_branch_list():
+    branches = {"buffer": ("xbuffer.xmt.nsg13_lv_nmos",),
+                "regulator_pass": ("xregulator.xmpass.nsg13_lv_pmos",)}
+    save = startup.deck_line("save", branches)
+    assert save.split() == ["save", "v(xp)", "v(xn)", "i(vsup)", "@n.xdut.xopen.xbuffer.xmt.nsg13_lv_nmos[ids]",
+                            "@n.xdut.xopen.xregulator.xmpass.nsg13_lv_pmos[ids]"]
+    write = startup.deck_line("write", branches).split("\\n")
+    assert write == ["let buffer = @n.xdut.xopen.xbuffer.xmt.nsg13_lv_nmos[ids]",
+                     "let regulator_pass = @n.xdut.xopen.xregulator.xmpass.nsg13_lv_pmos[ids]",
+                     "let idd = -i(vsup)", "wrdata branches.txt vd idd buffer regulator_pass"]
+
+
+def write_branches(directory):
+    t, idd, branches = branch_record([(name, 1.5e-6 + k * 0.8e-6, 0.1e-3 * (k + 1))
+                                      for k, name in enumerate(startup.BRANCHES)])
+    write_table(directory / "branches.txt", {"time": t, "vd": np.zeros_like(t), "idd": idd, **branches})
+
+
+def test_branches_command_line(tmp_path, capsys):
+    write_branches(tmp_path)
+    assert startup.main(["--branches", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for k, name in enumerate(startup.BRANCHES):
+        assert float(printed[f"{name}_peak_at_us"]) == pytest.approx(1.5 + k * 0.8, abs=0.01)
+    assert "total_peak_ma" in printed
+
+
+@pytest.mark.parametrize("how", BROKEN)
+def test_broken_branches_fail(tmp_path, capsys, how):
+    write_branches(tmp_path)
+    corrupt(tmp_path / "branches.txt", how, "ota")
+    assert startup.main(["--branches", str(tmp_path)]) == 1
+    assert "flosonic.startup:" in capsys.readouterr().err
+
+
+def test_startup_record_is_no_branch_record(tmp_path, capsys):
+    write_run(tmp_path)
+    (tmp_path / "branches.txt").write_text((tmp_path / "startup.txt").read_text())
+    assert startup.main(["--branches", str(tmp_path)]) == 1
+    assert "no column 'buffer'" in capsys.readouterr().err

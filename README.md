@@ -159,7 +159,9 @@ datasheet:
 | Target | Runs |
 |---|---|
 | `make halfstep` | steady, ramp and ripple at tt with half their time step |
-| `make pushing` | settled steady runs at 1.08 and 1.32 V at the four corners, at the steady step and at half of it |
+| `make pushing` | settled steady runs at 1.08 and 1.32 V at the four corners, at the steady step, at half of it and without the reference's 1 Mohm, with their pushing in build/pushing/table.txt |
+| `make temperature-record` | the model record, and settled steady runs at -40, 25 and 120 C at tt beside the model's frequency at 1.2 V, in build/temperature_record/table.md |
+| `make startup` | the ramp bench stretched to 20 us at the four corners: the supply current on the extracted macro, and each branch's current on the schematic |
 | `make crossings` | loop, cmfb, latch and steady at six crossings of process, supply, temperature and passives |
 | `make ripple-frequencies` | the ripple bench at 3 and 30 MHz of ripple at ss_hot |
 | `make model-record` | the model's frequency from -40 to 120 C at 1.08, 1.2 and 1.32 V at each corner, in build/model_record/frequency.csv |
