@@ -191,8 +191,9 @@ STARTUP_CORNERS ?= tt ss_hot ss_cold ff_cold
 startup: all layout extracted
 	mkdir -p $(STARTUP)
 	@# the reference may be the ideal 20 uA or rise with the supply, and the record takes it as the bench has it
-	test $$(grep -Ec '^Iref vdd iref (20u|pwl\(0 0 1u 20u\))$$' benches/ramp.sp) -eq 1 || \
-	  { echo "benches/ramp.sp: no reference 'Iref vdd iref 20u' or 'Iref vdd iref pwl(0 0 1u 20u)'" >&2; exit 1; }
+	@# a pwl without a dc value gives the noise run's operating point no reference, and a third of the noise
+	test $$(grep -Ec '^Iref vdd iref (20u|(dc 20u )?pwl\(0 0 1u 20u\))$$' benches/ramp.sp) -eq 1 || \
+	  { echo "benches/ramp.sp: no reference 'Iref vdd iref 20u' or 'Iref vdd iref [dc 20u] pwl(0 0 1u 20u)'" >&2; exit 1; }
 	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#parts/#$(CURDIR)/benches/parts/#' \
 	    -e 's#^tran 40p 10u 0 40p$$#tran 40p 20u 0 40p#' \
 	    -e 's#^save v(xp) v(xn)$$#save v(xp) v(xn) i(vsup)#' \
