@@ -196,17 +196,17 @@ startup: all layout extracted
 	  { echo "benches/ramp.sp: no reference 'Iref vdd iref 20u' or 'Iref vdd iref [dc 20u] pwl(0 0 1u 20u)'" >&2; exit 1; }
 	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#parts/#$(CURDIR)/benches/parts/#' \
 	    -e 's#^tran 40p 10u 0 40p$$#tran 40p 20u 0 40p#' \
-	    -e 's#^save v(xp) v(xn)$$#save v(xp) v(xn) i(vsup)#' \
-	    -e 's#^wrdata ramp.txt vd$$#let idd = -i(vsup)\nwrdata startup.txt vd idd#' \
+	    -e 's#^save v(xp) v(xn) v(xdut.vreg)$$#save v(xp) v(xn) v(xdut.vreg) i(vsup)#' \
+	    -e 's#^wrdata ramp.txt vd vreg$$#let idd = -i(vsup)\nwrdata startup.txt vd idd#' \
 	    benches/ramp.sp > $(STARTUP)/startup.sp
-	test $$(grep -Ec '^(tran 40p 20u 0 40p|save v\(xp\) v\(xn\) i\(vsup\)|wrdata startup.txt vd idd)$$' $(STARTUP)/startup.sp) -eq 3 || \
+	test $$(grep -Ec '^(tran 40p 20u 0 40p|save v\(xp\) v\(xn\) v\(xdut.vreg\) i\(vsup\)|wrdata startup.txt vd idd)$$' $(STARTUP)/startup.sp) -eq 3 || \
 	  { echo "benches/ramp.sp: no 10 us transient, save or wrdata line to replace" >&2; exit 1; }
 	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#parts/#$(CURDIR)/benches/parts/#' \
 	    -e 's#^tran 40p 10u 0 40p$$#tran 40p 20u 0 40p#' \
-	    -e "s#^save v(xp) v(xn)\$$#$$($(PYTHON) -m flosonic.startup --deck-line save)#" \
-	    -e "s#^wrdata ramp.txt vd\$$#$$($(PYTHON) -m flosonic.startup --deck-line write)#" \
+	    -e "s#^save v(xp) v(xn) v(xdut.vreg)\$$#$$($(PYTHON) -m flosonic.startup --deck-line save)#" \
+	    -e "s#^wrdata ramp.txt vd vreg\$$#$$($(PYTHON) -m flosonic.startup --deck-line write)#" \
 	    benches/ramp.sp > $(STARTUP)/branches.sp
-	test $$(grep -Ec '^(tran 40p 20u 0 40p|save v\(xp\) v\(xn\) i\(vsup\) @.*|wrdata branches.txt vd idd .*)$$' $(STARTUP)/branches.sp) -eq 3 || \
+	test $$(grep -Ec '^(tran 40p 20u 0 40p|save v\(xp\) v\(xn\) v\(xdut.vreg\) i\(vsup\) @.*|wrdata branches.txt vd idd .*)$$' $(STARTUP)/branches.sp) -eq 3 || \
 	  { echo "$(STARTUP)/branches.sp: no 20 us transient, or no branch save or wrdata line from flosonic.startup" >&2; exit 1; }
 	sed -n '1,/^\[spice\]/p' signoff/flosonic.toml > $(STARTUP)/startup.toml
 	sed -n '/^options/p' signoff/flosonic.toml >> $(STARTUP)/startup.toml

@@ -24,6 +24,8 @@ BRANCHES = {
     "ota": ("xcmfb.xmt.nsg13_lv_nmos",),
     "bias": ("xbias.xmref.nsg13_lv_nmos", "xbias.xmpp.nsg13_lv_pmos", "xbias.xmpr.nsg13_lv_pmos",
              "xbias.xmpc.nsg13_lv_pmos"),
+    "regulator_pass": ("xregulator.xmpass.nsg13_lv_pmos",),
+    "regulator_own": tuple(f"xregulator.{name}.nsg13_lv_pmos" for name in ("xmd", "xmf", "xme", "xmrp", "xmrm", "xmcb")),
 }
 PROBE = "@n.xdut.xopen.{}[ids]"
 
@@ -163,7 +165,7 @@ def deck_line(kind, branches=BRANCHES):
     """The ramp deck's save line, or its lines that write the branch table, joined by a literal \\n for sed."""
     if kind == "save":
         probes = [PROBE.format(device) for devices in branches.values() for device in devices]
-        return " ".join(["save v(xp) v(xn) i(vsup)", *probes])
+        return " ".join(["save v(xp) v(xn) v(xdut.vreg) i(vsup)", *probes])
     lines = [f"let {name} = {' + '.join(PROBE.format(device) for device in devices)}" for name, devices in branches.items()]
     lines += ["let idd = -i(vsup)", " ".join(["wrdata branches.txt vd idd", *branches])]
     return "\\n".join(lines)

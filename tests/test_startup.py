@@ -278,7 +278,7 @@ def test_deck_lines_follow_the_branch_list():
     branches = {"buffer": ("xbuffer.xmt.nsg13_lv_nmos",),
                 "regulator_pass": ("xregulator.xmpass.nsg13_lv_pmos",)}
     save = startup.deck_line("save", branches)
-    assert save.split() == ["save", "v(xp)", "v(xn)", "i(vsup)", "@n.xdut.xopen.xbuffer.xmt.nsg13_lv_nmos[ids]",
+    assert save.split() == ["save", "v(xp)", "v(xn)", "v(xdut.vreg)", "i(vsup)", "@n.xdut.xopen.xbuffer.xmt.nsg13_lv_nmos[ids]",
                             "@n.xdut.xopen.xregulator.xmpass.nsg13_lv_pmos[ids]"]
     write = startup.deck_line("write", branches).split("\\n")
     assert write == ["let buffer = @n.xdut.xopen.xbuffer.xmt.nsg13_lv_nmos[ids]",
