@@ -8,7 +8,7 @@ SINK_FINGER, SINK_L, SINK_FINGERS = 6.0, 2.0, 3
 CASCODE_L = 0.5
 SENSE_W, SENSE_L = 1.0, 9.4
 CHP_SIDE = 34.5
-CL_WIDTH, CL_LENGTH = 10.0, 10.0
+CL_WIDTH, CL_LENGTH = 8.2, 8.2
 CPF_SIDE = 36.5
 
 # Metal5 space between the capacitors, wider than the rule since Cl's bottom plate (xn) couples sideways to Chp and Cpf.
