@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup check test signoff demo corners halfstep pushing clean crossings ripple-frequencies model-record plots startup temperature-record
+.PHONY: all setup check test signoff demo corners halfstep pushing clean crossings ripple-frequencies model-record plots startup saturation temperature-record
 
 all: benches/parts/saw_bvd.spice
 
@@ -121,7 +121,7 @@ crossings: all layout extracted
 	rm -rf $(CROSS)
 	for corner in $(CROSSINGS); do \
 	  mkdir -p $(CROSS)/$$corner; \
-	  signoff sim benches/crossings.toml loop cmfb latch --corner $$corner --samples 0 -j 2 \
+	  signoff sim benches/crossings.toml loop cmfb latch regulator --corner $$corner --samples 0 -j 2 \
 	    --out $(CROSS)/$$corner/blocks > $(CROSS)/$$corner/blocks.out 2>&1 || true; \
 	done
 	@# one crossing to a call, so that each call's row verdicts belong to that crossing alone
@@ -228,3 +228,21 @@ temperature-record: model-record
 	  --samples 0 -j 2 --out $(TEMP_RECORD)/run || test $$? -eq 1
 	$(PYTHON) -m flosonic.temperature $(TEMP_RECORD)/run/spec/steady $(MODEL_RECORD)/frequency.csv $(TEMP_RECORD)/table.md \
 	  --corner tt --temperatures $(TEMP_RECORD_C)
+
+# every transistor's margin above its saturation voltage at the operating point, on the schematic since the
+# extraction renumbers the devices, at the slow corners near the ripple's trough and at tt and ff_cold
+SATURATION = build/saturation
+SATURATION_RUNS = ss_cold:1.06 ss_cold:1.08 ss_hot:1.06 ss_hot:1.08 tt:1.2 ff_cold:1.32
+saturation: all
+	mkdir -p $(SATURATION)
+	$(PYTHON) -m flosonic.saturation deck $(SATURATION)/saturation.sp
+	sed -i -e 's#^\.include \.\./cells/#.include $(CURDIR)/cells/#' -e 's#^\.include parts/#.include $(CURDIR)/benches/parts/#' $(SATURATION)/saturation.sp
+	sed -n '1,/^\[spice\]/p' signoff/flosonic.toml > $(SATURATION)/saturation.toml
+	sed -n '/^options/p' signoff/flosonic.toml >> $(SATURATION)/saturation.toml
+	printf '[[bench]]\nname = "saturation"\ndeck = "$(SATURATION)/saturation.sp"\n' >> $(SATURATION)/saturation.toml
+	for run in $(SATURATION_RUNS); do \
+	  signoff sim $(SATURATION)/saturation.toml saturation --schematic --corner $${run%:*} --at vdd=$${run#*:} --samples 0 -j 1 \
+	    --out $(SATURATION)/run/$${run%:*}_$${run#*:} > $(SATURATION)/$${run%:*}_$${run#*:}.out 2>&1 || exit 1; \
+	done
+	$(PYTHON) -m flosonic.saturation table $(SATURATION)/table.md \
+	  $(foreach run,$(SATURATION_RUNS),$(run)=$(SATURATION)/run/$(subst :,_,$(run))/spec/saturation/$(firstword $(subst :, ,$(run)))_vdd_$(lastword $(subst :, ,$(run)))/run.log)

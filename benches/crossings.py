@@ -8,6 +8,7 @@ FIGURES = {
     "loop": ["lf_gain_db", "zp_gain_db", "zp_band", "pushing_ppm", "drain_offset_mv", "vcm_v", "idd_ma"],
     "cmfb": ["phase_margin_deg"],
     "latch": ["vd_end_mv"],
+    "regulator": ["phase_margin_deg", "vreg_v", "line_mv", "ripple_3mhz", "ripple_10mhz", "ripple_30mhz"],
     "steady": ["band", "pout_dbm", "idd_ma"],
 }
 

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PASSIVES = ("rppd", "rhigh", "cap_cmim")
 LINE = re.compile(r"^margin_(\S+)_mv\s*=\s*(\S+)\s*$")
+PASS_LINE = re.compile(r"^pass_gds_ms\s*=\s*(\S+)\s*$")
 ENOUGH_MV = 50
 
 
@@ -87,6 +88,8 @@ def deck(found):
         ".control",
         "op",
         *probe_lines(found),
+        "let pass_gds_ms = 1000*@n.xdut.xopen.xregulator.xmpass.nsg13_lv_pmos[gds]",
+        'echo "pass_gds_ms = $&pass_gds_ms"',
         ".endc",
         ".end",
         "",
@@ -109,6 +112,18 @@ def read_margins(log):
     return margins
 
 
+def read_pass(log):
+    """The pass device's output conductance in mS from a run's log."""
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = PASS_LINE.match(line)
+        if match:
+            try:
+                return float(match[1])
+            except ValueError:
+                raise MeasurementError(f"{log}: pass conductance is '{match[1]}'") from None
+    raise MeasurementError(f"{log}: no pass conductance")
+
+
 def table(runs, expected):
     """Markdown table of every device's margin in each run, the smallest first, and the devices under 50 mV."""
     columns = {name: read_margins(log) for name, log in runs}
@@ -122,6 +137,7 @@ def table(runs, expected):
         cells = [f"{margins[device]:.0f}" + (" *" if margins[device] < ENOUGH_MV else "") for margins in columns.values()]
         lines.append(f"| {device} | " + " | ".join(cells) + " |")
     short = sum(1 for device in order if min(margins[device] for margins in columns.values()) < ENOUGH_MV)
+    lines.append("| pass output conductance, mS | " + " | ".join(f"{read_pass(log):.3g}" for _, log in runs) + " |")
     lines.append("")
     lines.append(f"{short} of {len(order)} devices are under {ENOUGH_MV} mV in at least one run (marked *).")
     return "\n".join(lines) + "\n"
