@@ -1,5 +1,6 @@
 common-mode loop gain by double injection between the ota output and the load gates
 .include ../cells/flosonic_open.spice
+.include ../cells/flosonic_regulator.spice
 .include ../cells/flosonic_bias.spice
 .include ../cells/flosonic_core.spice
 .include ../cells/flosonic_cmfb.spice

@@ -1,6 +1,7 @@
 admittance of the core across the resonator terminals, in the macro without the resonator
 .include ../cells/flosonic.spice
 .include ../cells/flosonic_open.spice
+.include ../cells/flosonic_regulator.spice
 .include ../cells/flosonic_bias.spice
 .include ../cells/flosonic_cmfb.spice
 .include ../cells/flosonic_buffer.spice
