@@ -139,8 +139,11 @@ layout: $(BLOCKS:%=build/gds/%.gds) build/gds/flosonic_open.gds build/gds/floson
 build/gds/flosonic_open.gds: $(BLOCKS:%=build/gds/%.gds)
 build/gds/flosonic.gds: build/gds/flosonic_open.gds
 
+# the kit's PCell library writes its preprocessed modules into the temporary folder under fixed names,
+# so each script gets a folder of its own, or two builds at once (the planted faults) remove each other's
 build/gds/%.gds: layout/%.py layout/parts.py
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/$*.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/$*.py; \
+	  status=$$?; rm -rf $$scratch; exit $$status
 
 # Magic's extraction with each transistor's fingers merged, which the benches simulate
 .PHONY: extracted
