@@ -1,7 +1,8 @@
 import parts
 
 # device sizes, as in the schematic (finger width and length in um)
-PAIR_FINGER, PAIR_L, PAIR_FINGERS = 5.0, 0.13, 8
+PAIR_FINGER, PAIR_L, PAIR_FINGERS = 10.0, 0.13, 8
+CASCODE_FINGER = 5.0
 TAIL_FINGER, TAIL_L, TAIL_FINGERS = 12.0, 2.0, 15
 RT_W, RT_L = 0.5, 34.0
 CT_SIDE = 36.5
@@ -42,7 +43,7 @@ halves = []
 for gate_x in (XP_X, XN_X):
     mirror = gate_x > 0
     pair = draw.mos("nmos", PAIR_FINGER, PAIR_L, fingers, gate_x - half_width, pair_y, mirror)
-    cascode = draw.mos("nmos", PAIR_FINGER, PAIR_L, fingers, gate_x - half_width, cascode_y, mirror)
+    cascode = draw.mos("nmos", CASCODE_FINGER, PAIR_L, fingers, gate_x - half_width, cascode_y, mirror)
     halves.append((gate_x, pair, cascode))
 
 
@@ -63,7 +64,7 @@ def span(device, first, last):
 
 pair_tail_track = pair_y + 1.2
 output_track = cascode_y + 2.5
-vcas_line = cascode_y + PAIR_FINGER + 0.45
+vcas_line = cascode_y + CASCODE_FINGER + 0.45
 for gate_x, pair, cascode in halves:
     # pair gates from below, dummies on the tail
     left, right = span(pair, 2, fingers - 1)
@@ -92,13 +93,13 @@ for gate_x, pair, cascode in halves:
 
     # cascode gates on top
     left, right = span(cascode, 2, fingers - 1)
-    poly_bar(left, cascode_y + PAIR_FINGER + 0.18, right, cascode_y + PAIR_FINGER + 0.54)
+    poly_bar(left, cascode_y + CASCODE_FINGER + 0.18, right, cascode_y + CASCODE_FINGER + 0.54)
     via("Metal1", "Metal2", gate_x, vcas_line, 0.5, 0.5)
 
 # substrate ties beside the pairs, strapped down to the rail on Metal2
 TIE_X = 11.9
 for side in (-1, 1):
-    pcell("ptap1", side * TIE_X - 0.5, pair_y, w="1u", l=f"{round(cascode_y + PAIR_FINGER - pair_y, 3)}u")
+    pcell("ptap1", side * TIE_X - 0.5, pair_y, w="1u", l=f"{round(cascode_y + CASCODE_FINGER - pair_y, 3)}u")
     via("Metal1", "Metal2", side * TIE_X, pair_y + 1.0, 0.4, 1.2)
     rect("Metal2", side * TIE_X - 0.3, 0.3, side * TIE_X + 0.3, pair_y + 1.6)
     via("Metal1", "Metal2", side * TIE_X, 0.9, 0.6, 1.2)
