@@ -39,8 +39,8 @@ XCpf pfix vdd cap_cmim w=36.5u l=36.5u
 XRs1 xp vcm vss rppd w=1u l=9.4u
 XRs2 xn vcm vss rppd w=1u l=9.4u
 
-* 0.1 pF, since the wider pair adds its gates and the drawn macro about 50 fF of wiring
-* keeps the load across the resonator inside 0.25 to 0.5 pF at every corner
-XCl xp xn cap_cmim w=8.2u l=8.2u
+* 55 fF, since the wider pair and the buffer's wider pair add their gates and the drawn macro
+* about 50 fF of wiring; keeps the load across the resonator inside 0.25 to 0.5 pF at every corner
+XCl xp xn cap_cmim w=8.2u l=4.4u
 
 .ends

@@ -330,6 +330,180 @@ spur at ss_hot improved to -58.3 dBc, because the buffer's tail gained
 headroom as well. These figures come from ``signoff sim`` of copies of the
 design with the crossing corners added.
 
+Regulator reference that followed the supply
+--------------------------------------------
+
+The first regulator fed its replica reference from a plain 2u/2u PMOS mirror
+on vdd. In the regulator's own bench (a current-sink load, schematic) the
+replica moved 24 to 38 mV from 1.08 to 1.32 V, and the rail 44 to 82 mV,
+because the mirror's output device and the NMOS sink under its diode both
+changed current with their drain voltages. The replica's PMOS source is now
+cascoded (XMrpc, XMrc with a 2 uA bias branch), and the sinks on the
+unfiltered reference (XMrs, XMcs) are self-cascoded. The replica then moved
+6 to 8.5 mV.
+
+Line regulation
+---------------
+
+The architecture budgets 10 mV of rail across the supply range. The
+regulator's own row, ``line_regulation``, is not met, and it stays in
+signoff/pending. Four attempts were recorded, each with ``signoff sim`` of the
+regulator bench (schematic unless named).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Rail change, 1.08 to 1.32 V
+     - What limited it
+   * - Pass mirrored 1:64 from the error amplifier's diode, uncascoded replica
+       source (regulator alone)
+     - 44 to 82 mV
+     - the replica's source followed vdd
+   * - Cascoded replica source and self-cascoded sinks, pass at l = 0.26 um
+       (regulator alone)
+     - 20 to 30 mV
+     - loop gain of 16 to 28 dB
+   * - A third of the other input device's current returned to the diode
+       (XMe, XMf), as built
+     - 12.8 to 18.3 mV, whole macro extracted
+     - replica, level shift and loop gain in about equal parts
+   * - A slow booster OTA from the replica to the gate node
+     - 16 to 31 mV, at 36 to 44 dB of dc loop gain
+     - the booster's own mirror follows vdd; light-load margin fell to 42
+       degrees, so it was not kept
+
+A dc sweep of the macro (schematic, tt) splits the 14.8 mV of the design as
+built into 6.4 mV of replica, 3.3 mV of level shift and 5.2 mV of loop error.
+The reference's 1 Mohm moves iref by 1.2% across the range, and every current
+in the regulator is mirrored from iref, so about 3.3 mV of the replica's and
+2.7 mV of the level shift's share follow the bench's reference and not the
+regulator. A reference independent of iref would need its own self-biased
+current with a start-up circuit. The rail's change costs about 0.3 ppm of
+large-signal pushing per 10 mV (the architecture's 0.02 ppm/mV of swing), so
+the pushing rows and targets are not limited by it.
+
+Gate resistor against light-load phase margin
+----------------------------------------------
+
+With the third of the other side's current returned to the diode, the
+regulator's phase margin at a tenth of its load was 38 to 49 degrees
+(regulator bench with a current sink, schematic), because the gate's pole
+follows the diode's current down. A 50 kohm resistor across the diode kept the
+pole up but carried 8 uA of its own, so the input pair ran at 16.5 and 3.7 uA
+and its offset took the rail 70 mV below the replica's target. On the whole
+macro the drains then sat 40 mV under vcmref, pgate fell to 0.2 V and the
+common-mode loop gain fell below 0 dB at tt and ss_hot. The resistor was
+removed, and the rail capacitor now returns to vss through about 260 ohm of
+rppd (XResr), a zero near 20 MHz. The light-load margin is 49 to 60 degrees on
+the schematic and 51 to 60 degrees with the regulator extracted, and the
+30 MHz ripple on the rail rose from 0.37 to 0.46 of the supply at ss_hot.
+
+Rail capacitor larger than one PCell
+------------------------------------
+
+The 34 pF on the rail is 22,500 um2 of cap_cmim. The kit's PCell stops at
+8 pF and 5,625 um2 for one capacitor, so XCo is five capacitors of 72 by
+62.5 um in the schematic and the layout, stacked over the devices.
+
+Latch bench with the reference on the supply's edge
+---------------------------------------------------
+
+Once the latch bench raised iref on the same 1 us edge as vdd, it read
+307 mV at ss_cold for a -60 mV gate offset. A transient of that case showed
+no second dc state. The rail reached 0.86 V at 2 us, but nbias settles behind
+its 114 kHz filter, so vcm reached 0.69 V only at 5 us and the drains were
+still recovering when the bench read them. At 7 us the offset was 20 mV. The
+bench now reads the drains at 10 us, and the four corners give 15.7 to
+17.1 mV.
+
+False pushing from an operating point
+-------------------------------------
+
+On the whole macro extracted, the loop bench at ss_cold read 26.5 ppm of
+pushing, against 0.6 ppm a run earlier. The operating point at 1.2 V had
+fallen back to gmin stepping, which ended with nbias 1.8 mV low, and the
+zero-phase frequency there 26 ppm below its neighbours. With 500 Newton
+iterations (``itl1=500`` in every configuration) it converged directly. In
+the next whole run, mismatch sample 16 at ss_cold failed gmin and source
+stepping at 1.14 V, and ngspice's transient fallback left its zero-phase
+frequency 343 ppm low, so ``pushing_mismatch`` read 247 ppm at three sigma.
+The loop, cmfb and regulator benches now give ngspice a nodeset near the
+corners' operating points (rail 0.9 V, drains 0.72 V, pgate 0.33 V). The same
+sample then converged in under a second, the 40 loop runs of the mismatch rows
+needed no fallback, and ``pushing_mismatch`` read 1.08 ppm at three sigma at
+ss_cold.
+
+Load capacitance on the drawn macro
+-----------------------------------
+
+The pair at twice its width added its gates across the resonator, and Cl went
+from 0.2 to 0.15 pF on the schematic (0.46 pF of load at tt). Once the
+regulator was placed, xp and xn ran to the taller macro's side edges, and the
+extracted load was 494 to 523 fF against the row's 500 fF. Cl is now 0.1 pF
+(8.2 um square), and the load is 449 to 468 fF.
+
+Core, bias and OTA on the rail
+------------------------------
+
+The core had to win about 70 mV at both slow corners to fit under the pass's
+headroom. These changes were made on the schematic with the bias, core and
+OTA on an ideal rail at vcmref + 0.18 V, an exploration stand-in that is not in
+the design.
+
+- The pair is twice as wide (144 um), which lowers its gate-source voltage,
+  and its replica in the bias block followed at 4.8 um.
+- The bias block's PMOS copies (4u/1u) sat in triode with 0.18 V across them,
+  so the replica's current and vcmref fell with the rail (0.73 V at tt). They
+  are 8u/0.5u.
+- The loads are 19 um fingers, since 20 um fingers broke the 20 um latch-up
+  distance to the well tie (LU.a).
+- The taller PMOS row put the bias block's vdd bar under Cp's Metal3 tab,
+  which shorted pbias to the rail, and LVS caught it. The tab moved.
+
+Supply spur limited by the buffer's headroom
+--------------------------------------------
+
+With the regulator in place the drains carried 2.1 to 3.6 mV of 10 MHz
+common mode, against 8.6 mV before, but the spur at ss_hot rose from -57.2 to
+-53.6 dBc (whole macro extracted). The drains now sit at the rail's vcm,
+0.70 V at ss_hot, and the buffer's tail and pair were 71 and 50 mV below
+their saturation voltages there (``make saturation``), so the buffer turned
+what ripple remained into amplitude. Copies of the design at ss_hot
+(``signoff sim`` of the ripple bench, schematic) read -53.95 dBc as built,
+-54.5 dBc with twice the rail capacitance, -55.7 dBc with the pair and
+cascodes at 60 um, -56.8 dBc with the pair alone at 80 um, and -58.2 dBc
+with vcas taken from a source on vdd. The pair is now 80 um. A vcas made on
+vdd would need a vdd-referenced bias of its own in the bias block and was not
+built.
+
+Saturation margins on the rail
+------------------------------
+
+``make saturation`` prints every transistor's drain-source voltage above the
+kit's saturation voltage (vdss) at the operating point, on the schematic, at
+ss_cold and ss_hot at 1.06 and 1.08 V, at tt and at ff_cold. Devices under
+50 mV in at least one run:
+
+- by design, the inner devices of the self-cascodes (XMrs, XMcs) and the
+  cascoded PMOS mirror's lower devices (XMrp, XMrm) in the regulator, which run
+  at low drain voltage under their cascodes;
+- the core's sink cascode XMsfc (-130 mV at ss_hot), whose gate is on vcm;
+- the OTA's input pair and, at ss_hot, its tail (-65 to -100 mV), since
+  pgate sits about 0.35 V above ground on the rail;
+- the PMOS loads (-15 mV at ss_hot, +19 mV at ss_cold), the bias block's vcas
+  source XMpc and replica source XMpr;
+- the buffer's tail and pair at the slow corners;
+- the pass at ss_hot at 1.06 V (-7 mV), with 0.75 mS of output conductance
+  against 0.25 to 0.29 mS at tt and ff_cold;
+- the split sources at ss_hot and tt (26 and 47 mV).
+
+The rows that depend on these devices are met with margin: the common-mode
+loop keeps 14 to 18 dB of dc gain and 93 degrees of phase margin or more, and
+the low-frequency loop gain is -13.7 dB or lower. The OTA and the sink cascode
+need a topology with less stacked gate-source voltage to reach 50 mV on the
+rail, which was not attempted.
+
 Recorded runs
 =============
 

@@ -8,7 +8,8 @@ SINK_FINGER, SINK_L, SINK_FINGERS = 6.0, 2.0, 3
 CASCODE_L = 0.5
 SENSE_W, SENSE_L = 1.0, 9.4
 CHP_SIDE = 34.5
-CL_WIDTH, CL_LENGTH = 8.2, 8.2
+CL_WIDTH, CL_LENGTH = 8.2, 4.4
+CL_SLOT = 10.0
 CPF_SIDE = 36.5
 
 # Metal5 space between the capacitors, wider than the rule since Cl's bottom plate (xn) couples sideways to Chp and Cpf.
@@ -251,7 +252,8 @@ for x in (XP_X, XN_X):
     rect("Metal3", x - 0.3, tracks["xp"] - 0.3, x + 0.3, drain_track + 0.3)
 
 # Cpf over the sink and the loads, pfix on the top plate through a tab right of Cl, vdd on the bottom plate from the rail
-cpf = mim(CPF_SIDE, -CPF_SIDE / 2, cl.top + 1.2 + PLATE_GAP)
+# placed above a fixed slot for Cl, so that its bottom plate meets the rail's stacks whatever Cl's length
+cpf = mim(CPF_SIDE, -CPF_SIDE / 2, cl.bottom + CL_SLOT + 1.2 + PLATE_GAP)
 pfix_tab_y = cpf.bottom - 2.0
 top_plate_tab(cpf, PFIX_TAB_X, pfix_tab_y)
 rect("Metal3", PFIX_TAB_X - 0.3, pfix_track, PFIX_TAB_X + 0.3, pfix_tab_y)
