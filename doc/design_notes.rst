@@ -473,9 +473,10 @@ what ripple remained into amplitude. Copies of the design at ss_hot
 (``signoff sim`` of the ripple bench, schematic) read -53.95 dBc as built,
 -54.5 dBc with twice the rail capacitance, -55.7 dBc with the pair and
 cascodes at 60 um, -56.8 dBc with the pair alone at 80 um, and -58.2 dBc
-with vcas taken from a source on vdd. The pair is now 80 um. A vcas made on
-vdd would need a vdd-referenced bias of its own in the bias block and was not
-built.
+with the source of vcas's PMOS moved to vdd, which also lets vcas follow vdd.
+The pair is now 80 um, and the whole macro extracted reads -58.2 dBc at
+ss_hot. A vcas made on vdd would need a vdd-referenced bias of its own in the
+bias block and was not built.
 
 Saturation margins on the rail
 ------------------------------

@@ -13,7 +13,9 @@ netlists and waveforms at the four corners. R19 and R20 record changes made
 while those findings were mended and the crossings were run, again with the
 simulation that shows each case. R21 to R25 record the changes made while the
 rest of the macro was drawn and the model was built, with the run or test that
-shows each case. They were not given to independent reviewers either.
+shows each case. They were not given to independent reviewers either. R26 to
+R29 come from a review of the drawn macro, and R30 to R35 from a review of the
+regulator's plan by a reviewer who had only the specification and the plan.
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +253,99 @@ shows each case. They were not given to independent reviewers either.
        0.5 pF of the architecture's budget.
      - ``load_capacitance``, and the planted fault
        ``tests/faults/trim_capacitor_doubled.patch``
+   * - R26
+     - The oscillation that a reader of the temperature sees moved by -7.9 ppm
+       at tt and -10 ppm at ss_cold from 1.08 to 1.32 V, because the core's
+       swing was limited by the supply, and about 2.5 ppm of it followed iref's
+       1.2% through the reference's 1 Mohm.
+     - none for the rows; the main figure of a sensor
+     - The regulator holds the rail of the bias, the core and the OTA, so the
+       swing no longer follows vdd.
+     - ``make pushing``, with a run without the 1 Mohm (design notes)
+   * - R27
+     - The model gives the zero-phase frequency, and the oscillation sits about
+       100 ppm below it, with an offset that moves by several ppm across
+       temperature.
+     - the datasheet understated the macro's temperature error
+     - The datasheet gives the oscillation frequency at -40, 25 and 120 C at tt
+       from settled steady runs beside the model, with the model's offset.
+     - ``make temperature-record``
+   * - R28
+     - 20 mV of 30 MHz ripple at ss_hot gave -51.3 dBc, 1.3 dB inside the limit
+       that holds at 10 MHz.
+     - no row; margin a user expects
+     - The regulator's rejection at 3, 10 and 30 MHz, held by its own rows on
+       the rail, and the spur recorded at 3 and 30 MHz at ss_hot.
+     - ``rail_ripple_3mhz``, ``rail_ripple_10mhz``, ``rail_ripple_30mhz``,
+       ``make ripple-frequencies``
+   * - R29
+     - The supply current peaked at 1.5 to 1.77 mA after the ramp, and no run
+       said which branch drew it.
+     - no row; the supply must deliver it
+     - The start-up record gives each branch's current and its peak, the
+       regulator's pass and its own current among them.
+     - ``make startup`` (branches on the schematic)
+   * - R30
+     - Miller compensation from the rail to the pass gate ties the gate to the
+       rail, so about three quarters of the supply ripple appears across the
+       pass's gate and source, and the rail carries 0.70 of the ripple at
+       10 MHz.
+     - blocks the ripple budget
+     - The pass is a 1:108 mirror of a PMOS diode on vdd that the error
+       amplifier's input pair pulls, so the gate follows vdd up to the gate's
+       pole. The loop is compensated by the 34 pF on the rail with a series
+       resistor, not by a capacitor on the gate. The gate-source ripple is 1 to
+       12% of the supply's from 3 to 30 MHz.
+     - regulator bench (``regulator.gate_ripple_*``, the three rail ripple
+       rows) at every corner, and the ripple bench
+   * - R31
+     - At the 1.06 V trough at 120 C a pass with too little drain voltage loses
+       its output resistance, and the rejection at 10 MHz is gone.
+     - blocks the ripple budget at ss_hot
+     - The rail tracks a replica of the pair, which falls with temperature,
+       and the pass is wide (936 um). The rail is 0.90 V at ss_hot and 0.93 V
+       at ss_cold. At ss_hot and 1.06 V the pass is 7 mV under its saturation
+       voltage with 0.75 mS of output conductance, and the loop, whose
+       crossover is 16 to 30 MHz, carries the rejection at 10 MHz.
+     - ``make saturation`` (the pass's conductance at 1.06 and 1.08 V), the
+       regulator bench's ``line_slope`` from 1.04 to 1.12 V
+   * - R32
+     - At ss_cold the core needed about 1.01 V while the pass allows about
+       0.975 V, and the OTA's output-side input leaves saturation with pgate
+       near 0.30 V.
+     - costs saturation margin behind the loop and common-mode rows
+     - The pair is twice as wide, the loads wider, the bias block's copies
+       shorter, and vcmref is a replica at the pair's new density over 24 kohm,
+       so vcmref is 0.78 V at ss_cold and 0.70 V at ss_hot. The OTA, the
+       loads, the sink cascode and the buffer still sit under their saturation
+       voltages at some corners (design notes), and the rows they serve are
+       met.
+     - ``make saturation`` at ss_cold and ss_hot at 1.06 and 1.08 V, the
+       ss_cold mismatch rows
+   * - R33
+     - A reference behind the 114 kHz nbias filter settles 4 to 8 us after the
+       ramp, and the ramp bench hid the filter with a dc reference.
+     - can block startup
+     - Every bench that ramps the supply raises iref on the same edge. The
+       regulator takes its reference from the unfiltered diode through its own
+       0.6 MHz filter, and the rail is within 5% by 1.4 to 2.2 us. The
+       reference still follows iref's 1.2% through its I R share (line
+       regulation, design notes).
+     - ``rail_startup`` (ramp bench, ``vreg_settle_us``) at every corner,
+       ``startup``
+   * - R34
+     - A tenth of the load cannot be made by lowering iref when the reference
+       follows it.
+     - the light-load case cannot be computed
+     - The regulator's own configuration loads it with a current sink at a
+       tenth and at all of the load, with 4 pF standing for the core's
+       capacitance on the rail, and holds the margin at a tenth.
+     - signoff/flosonic_regulator.toml (``light_phase_margin``,
+       ``quiescent_current``), regulator extracted
+   * - R35
+     - Regulating the core and the OTA alone made the pushing worse, because
+       vcmref still followed vdd.
+     - blocks the purpose of the regulator
+     - The bias block is on the rail with the core and the OTA, and only the
+       buffer stays on vdd.
+     - loop bench at the four corners (``pushing``, ``pushing_mismatch``)
