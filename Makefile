@@ -179,6 +179,7 @@ model-record: all layout extracted
 PLOTS = build/plots
 plots: model-record
 	signoff sim signoff/flosonic.toml loop --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out $(PLOTS)/loop
+	signoff sim signoff/flosonic.toml regulator --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out $(PLOTS)/regulator
 	signoff sim signoff/flosonic.toml ramp ripple --corner ss_hot --samples 0 -j 2 --out $(PLOTS)/transient
 	ln -sfn transient $(PLOTS)/ramp
 	ln -sfn transient $(PLOTS)/ripple

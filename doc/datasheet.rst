@@ -21,15 +21,20 @@ Block diagram
 
 ::
 
+  vdd ---> regulator -- vreg --> bias, core and cmfb
+              ^ iref (unfiltered)   ^ vsense, strapped to vreg at the core's loads
   iref 20 uA --> bias -- nbias ------------------> core <---- pgate ---- cmfb
                   | \--- vcmref ------------------------------------------> ^
                   |                      xp      xn ---- vcm --------------/
                   |                       |  SAW  |   resonator, off chip
-                  \--- nbias, vcas --> buffer <---/
+                  \--- nbias, vcas --> buffer <---/   (buffer on vdd)
                                           | rfout
                                   L-match, off chip --> 50 ohm antenna
 
-The bias block mirrors the 20 uA reference into the core's split sources, the
+A capless regulator holds the rail vreg of the bias block, the core and the
+OTA between 0.81 and 0.93 V, about 0.18 V above vcmref at every corner, and
+only the buffer runs from vdd. The bias block mirrors the 20 uA reference into
+the core's split sources, the
 OTA's tail and the buffer's tail, through an RC filter of 114 kHz because the
 reference returns to the rippled supply. It also gives the common-mode
 reference vcmref, a replica of the pair over its source, and the buffer's
@@ -61,18 +66,18 @@ Pins
    * - iref
      - input
      - 20 uA reference current, sunk by the macro from a source on vdd
-     - Metal3, bottom edge at x = 7.5 um
+     - Metal3, bottom edge at x = -47 um
    * - xp, xn
      - analog
      - Resonator terminals, drains of the cross-coupled pair
-     - Metal4, left and right edges at y = 91.4 um, mirror images
+     - Metal4, left and right edges at y = 88.1 um, mirror images
    * - rfout
      - output
      - Buffer output, to the L-match whose shunt inductor returns to vdd
      - Metal3, top edge at x = -8 um
 
 Coordinates are from the macro's origin on the core's axis, with the macro
-from x = -73 to 73 um and y = -135 to 133.5 um.
+from x = -74.6 to 74.6 um and y = -338.9 to 130.2 um.
 
 Operating conditions
 --------------------
@@ -137,149 +142,228 @@ corner.
      - Limit
      - Bench, figure
    * - Oscillation frequency, steady state
-     - 404.567
-     - 407.441
-     - 409.412
+     - 404.585
+     - 407.459
+     - 409.430
      - MHz
      -
-     - steady, ``f_hz``
+     - ``steady.f_hz``
    * - Position in the resonator band, 0 at fs(T), 1 at fp(T)
-     - 0.956
-     - 0.958
-     - 0.961
+     - 0.960
+     - 0.963
+     - 0.966 (ff_cold)
      -
      - 0 to 1
-     - steady, ``band``
+     - ``steady.band``
    * - Zero-phase frequency of the loop, position in the band
-     - 0.964
-     - 0.969
-     - 0.975
+     - 0.970
+     - 0.974
+     - 0.979 (ff_cold)
      -
      - 0 to 1
-     - loop, ``zp_band``
+     - ``loop.zp_band``
    * - Loop gain from dc to 40 MHz
-     - -14.10
-     - -13.05
-     - -12.38 (ff_cold)
+     - -14.71
+     - -14.71
+     - -13.69 (ss_cold)
      - dB
      - at most -10
-     - loop, ``lf_gain_db``
+     - ``loop.lf_gain_db``
    * - Loop gain at the zero-phase frequency
-     - 7.57 (ss_hot)
-     - 7.90
-     - 8.69
+     - 7.22 (ff_cold)
+     - 7.66
+     - 9.08
      - dB
      - at least 6
-     - loop, ``zp_gain_db``
+     - ``loop.zp_gain_db``
    * - Pushing of the zero-phase frequency, 1.08 to 1.32 V
-     - 0.56
-     - 0.56
-     - 4.57 (ss_cold)
+     - 0.17
+     - 0.66
+     - 0.82 (ff_cold)
      - ppm
      - at most 40 (15 stretch)
-     - loop, ``pushing_ppm``
+     - ``loop.pushing_ppm``
    * - Envelope growth within 10 us of a 1 us supply ramp
-     - 5711 (ss_hot)
-     - 6722
-     - 17193
-     - times
+     - 3863 (ff_cold)
+     - 6718
+     - 13817
+     -
      - at least 10
-     - ramp, ``growth``
+     - ``ramp.growth``
    * - Spur at carrier +-10 MHz, 20 mV peak of 10 MHz on the supply
-     - -65.3
-     - -62.0
-     - -57.2 (ss_hot)
+     - -66.0
+     - -60.6
+     - -58.2 (ss_hot)
      - dBc
      - at most -50
-     - ripple, ``spur_dbc``
+     - ``ripple.spur_dbc``
    * - Common-mode ripple on the drains, same condition
-     - 0.9
-     - 2.2
-     - 8.6
+     - 2.1
+     - 2.5
+     - 3.6
      - mV peak
      -
-     - ripple, ``cm_ripple_mv``
+     - ``ripple.cm_ripple_mv``
    * - Output power into 50 ohm through the L-match
-     - -17.59 (ss_hot)
-     - -16.83
-     - -16.41
+     - -18.01 (ss_hot)
+     - -17.44
+     - -17.12
      - dBm
      - at least -20
-     - steady, ``pout_dbm``
+     - ``steady.pout_dbm``
    * - Differential swing across xp and xn
-     - 0.46
-     - 0.62
-     - 0.63
+     - 0.40
+     - 0.42
+     - 0.45
      - V peak
      -
-     - steady, ``vd_peak_v``
+     - ``steady.vd_peak_v``
    * - Supply current, oscillating
-     - 1.253
-     - 1.303
-     - 1.344
+     - 1.244
+     - 1.274
+     - 1.295
      - mA
      - at most 1.4 at tt
-     - steady, ``idd_ma``
+     - ``steady.idd_ma``
    * - Common-mode loop phase margin
-     - 66.7 (ff_cold)
-     - 76.9
-     - 92.4
+     - 91.8 (ff_cold)
+     - 101.9
+     - 109.7
      - deg
      - at least 45
-     - cmfb, ``phase_margin_deg``
+     - ``cmfb.phase_margin_deg``
    * - Common-mode loop gain at dc
-     - 33.6
-     - 45.2
-     - 48.2
+     - 14.3
+     - 15.9
+     - 17.9
      - dB
      -
-     - cmfb, ``dc_gain_db``
+     - ``cmfb.dc_gain_db``
    * - Drain offset after a start with a 60 mV gate offset or a 0.5 V kick
-     - 16.2
-     - 18.1
-     - 19.9 (ff_cold)
+     - 15.7
+     - 15.7
+     - 17.1 (ss_cold)
      - mV
      - at most 50
-     - latch, ``vd_end_mv``
+     - ``latch.vd_end_mv``
    * - Load capacitance across xp and xn, model fit
-     - 412
-     - 431
-     - 451 (ss_hot)
+     - 440
+     - 444
+     - 446 (ss_hot)
      - fF
      - 250 to 500
-     - model, ``cl_ff``
-   * - Loop gain from dc to 40 MHz, mismatch
-     - -13.59
+     - ``model.cl_ff``
+   * - Regulated rail
+     - 0.805
+     - 0.858
+     - 0.932
+     - V
      -
-     - -12.27 (ss_cold)
+     - ``regulator.vreg_v``
+   * - Regulator phase margin, core and common-mode loop as its load
+     - 65.3 (ff_cold)
+     - 70.1
+     - 78.5
+     - deg
+     - at least 45
+     - ``regulator.phase_margin_deg``
+   * - Regulator loop crossover
+     - 15.8
+     - 23.4
+     - 30.4
+     - MHz
+     -
+     - ``regulator.unity_hz``
+   * - Regulator loop gain at dc
+     - 21.1
+     - 28.9
+     - 31.8
+     - dB
+     -
+     - ``regulator.dc_gain_db``
+   * - Rail ripple at 3 MHz, share of the supply's
+     - 0.128
+     - 0.128
+     - 0.166 (ss_hot)
+     -
+     - at most 0.5
+     - ``regulator.ripple_3mhz``
+   * - Rail ripple at 10 MHz
+     - 0.155
+     - 0.179
+     - 0.251 (ss_hot)
+     -
+     - at most 0.5
+     - ``regulator.ripple_10mhz``
+   * - Rail ripple at 30 MHz
+     - 0.359
+     - 0.403
+     - 0.456 (ss_hot)
+     -
+     - at most 0.5
+     - ``regulator.ripple_30mhz``
+   * - Pass gate-source ripple at 10 MHz, share of the supply's
+     - 0.021
+     - 0.031
+     - 0.065
+     -
+     -
+     - ``regulator.gate_ripple_10mhz``
+   * - Rail change, 1.08 to 1.32 V
+     - 12.8
+     - 14.9
+     - 18.3 (ss_hot)
+     - mV
+     - at most 10 (missed)
+     - ``regulator.line_mv``
+   * - Rail slope from 1.04 to 1.12 V
+     - 0.063
+     - 0.076
+     - 0.114
+     - V/V
+     -
+     - ``regulator.line_slope``
+   * - Time until the rail stays within 5%, from the start of the ramp
+     - 1.42
+     - 1.61
+     - 2.16 (ss_cold)
+     - us
+     - at most 3
+     - ``ramp.vreg_settle_us``
+   * - Loop gain from dc to 40 MHz, mismatch
+     - -15.07
+     -
+     - -13.24 (ss_cold)
      - dB
      - at most -10
      - loop, three sigma
    * - Loop gain at the zero-phase frequency, mismatch
-     - 7.82 (tt)
+     - 7.18 (tt)
      -
-     - 8.88
+     - 9.55
      - dB
      - at least 6
      - loop, three sigma
    * - Pushing, mismatch
-     - 0.24
+     - 0.00
      -
-     - 6.34 (ss_cold)
+     - 1.18 (tt)
      - ppm
      - at most 40
      - loop, three sigma
 
 The supply current limit applies at tt only, and the other corners are given
-for reference. The mismatch rows give the lowest and highest of the mean minus
+for reference. The rail change of 1.08 to 1.32 V is the project's own row
+from the architecture's budget and is not met (see Regulator). The mismatch rows give the lowest and highest of the mean minus
 and plus three sigma at tt and ss_cold. A merged transistor in the extracted
 netlist draws one mismatch sample for all of its fingers, which overstates
 the mismatch of wide devices.
 
-Each drawn block is also held to one row of its own, simulated with that
-block extracted and the others as schematics (signoff/flosonic_bias.toml,
-flosonic_cmfb.toml, flosonic_buffer.toml, flosonic_core.toml, and for the top
-levels flosonic_open.toml and flosonic_top.toml).
+Each drawn block is also held to rows of its own, simulated with that block
+extracted and the others as schematics (signoff/flosonic_regulator.toml,
+flosonic_bias.toml, flosonic_cmfb.toml, flosonic_buffer.toml,
+flosonic_core.toml, and for the top levels flosonic_open.toml and
+flosonic_top.toml).
 
 .. list-table::
    :header-rows: 1
@@ -290,36 +374,150 @@ levels flosonic_open.toml and flosonic_top.toml).
      - Unit
      - Limit
      - Configuration, bench
+   * - Regulator phase margin at a tenth of the load, 4 pF on the rail
+     - 48.2 (ff_cold)
+     - deg
+     - at least 45
+     - flosonic_regulator, regulator_load
+   * - Regulator's own supply current at full load
+     - 31.9 (tt)
+     - uA
+     - at most 40
+     - flosonic_regulator, regulator_load
    * - Split-source current change from 1.08 to 1.32 V, on a replica
      - 1.11 (ss_cold)
      - %
      - at most 2
      - flosonic_bias, bias
    * - Common-mode loop phase margin, OTA extracted
-     - 71.7 (ff_cold)
+     - 93.3 (ff_cold)
      - deg
      - at least 45
      - flosonic_cmfb, cmfb
    * - Output power from a 0.5 V peak differential drive
-     - -17.61 (ss_hot)
+     - -18.17 (ss_hot)
      - dBm
      - at least -20
      - flosonic_buffer, buffer
    * - Core's conductance across xp and xn in the band
-     - -1.43 (ff_cold)
+     - -1.42 (ff_cold)
      - mS
      - at most -0.8
      - flosonic_core, core
    * - Common-mode loop phase margin, flosonic_open extracted
-     - 66.7 (ff_cold)
+     - 91.8 (ff_cold)
      - deg
      - at least 45
      - flosonic_open, cmfb
    * - Macro's conductance across xp and xn in the band
-     - -1.43 (ff_cold)
+     - -1.42 (ff_cold)
      - mS
      - at most -0.8
      - flosonic_top, core
+
+Regulator
+---------
+
+The bias block, the core and the OTA run from the regulated rail vreg, and
+only the buffer from vdd. The rail sits about 0.18 V above vcmref, a replica
+of the pair over its source headroom, so it follows the pair's gate-source
+voltage over process and falls with temperature. The rail is internal and
+has no pin. The table gives the rail against temperature from the regulator
+bench at each process corner's supply (``signoff sim`` with ``--at
+temp=-40,25,120``, extracted macro).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, supply
+     - -40 C
+     - 25 C
+     - 120 C
+     - Unit
+   * - tt, 1.2 V
+     - 0.873
+     - 0.858
+     - 0.829
+     - V
+   * - ss, 1.08 V, wcs passives
+     - 0.932
+     - 0.926
+     - 0.904
+     - V
+   * - ff, 1.32 V, bcs passives
+     - 0.805
+     - 0.786
+     - 0.752
+     - V
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Rail change from 1.08 to 1.32 V (line regulation)
+     - 12.8
+     - 14.9
+     - 18.3 (ss_hot)
+     - mV
+     - regulator bench, ``line_mv``
+   * - Rail ripple at 3 MHz, share of the supply's
+     - 0.128
+     - 0.128
+     - 0.166 (ss_hot)
+     -
+     - regulator bench, ``ripple_3mhz``
+   * - Rail ripple at 10 MHz
+     - 0.155
+     - 0.179
+     - 0.251 (ss_hot)
+     -
+     - regulator bench, ``ripple_10mhz``
+   * - Rail ripple at 30 MHz
+     - 0.359
+     - 0.403
+     - 0.456 (ss_hot)
+     -
+     - regulator bench, ``ripple_30mhz``
+   * - Phase margin, core and common-mode loop as the load
+     - 65.3 (ff_cold)
+     - 70.1
+     - 78.5
+     - deg
+     - regulator bench, ``phase_margin_deg``
+   * - Phase margin at a tenth of the load, regulator extracted
+     - 48.2 (ff_cold)
+     - 51.2
+     - 59.0
+     - deg
+     - flosonic_regulator, ``light_phase_margin_deg``
+   * - Quiescent current, full load
+     -
+     - 31.9
+     -
+     - uA
+     - flosonic_regulator, tt only
+   * - Rail within 5% of its final value, from the start of a 1 us ramp
+     - 1.42
+     - 1.61
+     - 2.16 (ss_cold)
+     - us
+     - ramp bench, ``vreg_settle_us``
+
+The line regulation misses the 10 mV of the architecture's budget. About
+6 mV of it follows the reference current, which the bench's 1 Mohm moves by
+1.2% across the supply range, through the I R share of the replica and of the
+sense level shift, and the rest is the loop's 21 to 32 dB of dc gain. It costs
+about 0.3 ppm of large-signal pushing. Above the three budgeted frequencies the
+rail's share of the ripple peaks at 0.50 to 0.58 near 70 MHz, where the loop no
+longer rejects and the series resistor of the rail capacitor sets the
+impedance.
+
+.. image:: plots/rail_ripple.png
 
 Pushing
 -------
@@ -418,7 +616,7 @@ G + j w C and by the pair's transconductance, whose phase lead phi comes from
 Chp. C, G and phi are fitted at each corner from AC simulations of the
 extracted macro without the resonator, at seven temperatures from -40 to
 120 C and at 1.08, 1.2 and 1.32 V. The model agrees with the extracted loop
-within 0.27 ppm at every corner, against a limit of 10 ppm.
+within 0.18 ppm at every corner, against a limit of 10 ppm.
 
 .. list-table::
    :header-rows: 1
@@ -431,35 +629,35 @@ within 0.27 ppm at every corner, against a limit of 10 ppm.
      - phi (deg)
    * - tt
      - 0.14
-     - -0.131
-     - 431
-     - 350
-     - 31.7
-   * - ss_hot
-     - 0.20
-     - -0.159
-     - 451
-     - 368
-     - 27.3
-   * - ss_cold
-     - 0.27
-     - -0.159
-     - 448
-     - 354
-     - 30.9
-   * - ff_cold
-     - 0.12
-     - -0.142
-     - 412
-     - 344
+     - -0.227
+     - 444
+     - 430
      - 35.9
+   * - ss_hot
+     - 0.08
+     - -0.219
+     - 446
+     - 438
+     - 31.1
+   * - ss_cold
+     - 0.11
+     - -0.219
+     - 440
+     - 392
+     - 36.0
+   * - ff_cold
+     - 0.18
+     - -0.277
+     - 441
+     - 430
+     - 40.3
 
 The figures come from the model bench (``error_ppm``, ``added_slope_ppm_c``,
 ``cl_ff``, ``gl_us``, ``phi_deg``). The added slope is the least-squares slope
 of the model's frequency relative to the resonator's own from -40 to 120 C
 at the corner's supply. ss_hot and ss_cold share one fit, which is why their
-slopes agree. The macro thus adds -0.13 to -0.16 ppm/C to the resonator's
--74 ppm/C, 0.2% of the sensor's slope. The plot below comes from
+slopes agree. The macro thus adds -0.22 to -0.28 ppm/C to the resonator's
+-74 ppm/C, 0.4% of the sensor's slope. The plot below comes from
 ``make model-record``, the model from -40 to 120 C at 1.08, 1.2 and 1.32 V at
 each corner, and gives the frequency relative to the resonator's parallel
 resonance at the same temperature.
@@ -525,7 +723,10 @@ values are fixed at the typical corner.
 The reference current must be 20 uA. The split sources, the OTA and the
 buffer tail scale with it, and the output power and the loop gain with them.
 The macro filters the reference, so a reference that returns to the rippled
-supply is allowed.
+supply is allowed. The regulator's reference follows the reference current
+too: the 1 Mohm beside the bench's source moves it by 1.2% across the supply
+range, and about 6 mV of the rail with it. A reference source with less
+supply dependence improves the rail's line regulation by as much.
 
 Layout
 ------

@@ -1,6 +1,6 @@
 """Draw the datasheet's curves into doc/plots from the bench runs that make plots collects.
 
-Generated files: doc/plots/loop_gain.png, startup.png, ripple_spectrum.png and frequency_model.png
+Generated files: doc/plots/loop_gain.png, startup.png, ripple_spectrum.png, rail_ripple.png and frequency_model.png
 are written by this script (python3 doc/plots.py RUNS MODEL_CSV), and layout.png by doc/layout_picture.py.
 """
 import argparse
@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flosonic import loop  # noqa: E402
+from flosonic import loop, regulator  # noqa: E402
 from flosonic.data import read_table  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -88,6 +88,25 @@ def ripple_spectrum(runs, corner="ss_hot", start=5e-6):
     save(fig, "ripple_spectrum.png", f"ripple bench, extracted layout, {runs / 'ripple'}")
 
 
+def rail_ripple(runs):
+    fig, (rail, loop_axes) = plt.subplots(1, 2, figsize=(9.0, 3.6), dpi=100)
+    for corner in CORNERS:
+        folder = runs / "regulator" / "spec" / "regulator" / corner
+        table = read_table(folder / "regulator_ripple.txt", ["vreg_re", "vreg_im", "vdd_re", "vdd_im"], "frequency", min_rows=3)
+        share = np.abs((table["vreg_re"] + 1j * table["vreg_im"]) / (table["vdd_re"] + 1j * table["vdd_im"]))
+        rail.semilogx(table["frequency"], share, label=corner)
+        f, gain = loop.read_loop(folder, "regulator", min_rows=3)
+        loop_axes.semilogx(f, 20 * np.log10(np.abs(gain)), label=f"{corner}, {regulator.margins(f, gain, 'regulator')['phase_margin_deg']:.0f} deg")
+    rail.axhline(0.5, color="k", linestyle="--", linewidth=0.8)
+    rail.set(xlabel="Supply ripple frequency (Hz)", ylabel="Rail ripple / supply ripple", title="Supply ripple on the rail")
+    loop_axes.axhline(0, color="k", linestyle="--", linewidth=0.8)
+    loop_axes.set(xlabel="Frequency (Hz)", ylabel="Loop gain (dB)", title="Regulator loop gain", xlim=(1e3, 1e9), ylim=(-40, 40))
+    for axes in (rail, loop_axes):
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=7)
+    save(fig, "rail_ripple.png", f"regulator bench, extracted layout, {runs / 'regulator'}")
+
+
 def frequency_model(table):
     rows = list(csv.DictReader(open(table)))
     if not rows:
@@ -113,6 +132,7 @@ def main(argv=None):
     loop_gain(arguments.runs)
     startup(arguments.runs)
     ripple_spectrum(arguments.runs)
+    rail_ripple(arguments.runs)
     frequency_model(arguments.model)
     return 0
 
