@@ -524,8 +524,7 @@ Pushing
 
 The specification's pushing is the change of the small-signal loop's
 zero-phase frequency from 1.08 to 1.32 V. The oscillation that a reader of
-the temperature sees moves more, through capacitance that changes with the
-amplitude, and is recorded from settled steady runs at both ends of the
+the temperature sees is recorded from settled steady runs at both ends of the
 supply (``make pushing``) beside the zero-phase figure.
 
 .. list-table::
@@ -536,34 +535,40 @@ supply (``make pushing``) beside the zero-phase figure.
      - Large-signal pushing, 7 ps (steady)
      - Large-signal pushing, 3.5 ps (steady)
    * - tt
-     - 0.56 ppm
-     - -7.87 ppm
-     - -7.86 ppm
+     - 0.66 ppm
+     - +0.34 ppm
+     - +0.33 ppm
    * - ss_hot
-     - 0.88 ppm
-     - -6.50 ppm
-     - -6.49 ppm
-   * - ss_cold
-     - 4.57 ppm
-     - -9.96 ppm
-     - -9.94 ppm
-   * - ff_cold
      - 0.68 ppm
-     - -7.02 ppm
-     - -7.01 ppm
+     - -0.07 ppm
+     - -0.07 ppm
+   * - ss_cold
+     - 0.17 ppm
+     - +0.37 ppm
+     - +0.38 ppm
+   * - ff_cold
+     - 0.82 ppm
+     - +0.39 ppm
+     - +0.36 ppm
 
 The zero-phase figures come from the loop bench, the large-signal figures
 from ``make pushing`` (steady bench at each end of the supply, extracted
-macro). Both stay inside the 40 ppm limit and the 15 ppm stretch goal at every
-corner. The large-signal figure is signed, from 1.08 to 1.32 V.
+macro). The large-signal figure is signed, from 1.08 to 1.32 V. Both stay
+under 1 ppm at every corner, because the regulator holds the core's swing and
+references. Of the large-signal figure, 0.2 to 0.9 ppm follows the 1 Mohm
+beside the bench's reference source, which moves iref by 1.2% across the
+range. The mismatch rows give at most 1.2 ppm of zero-phase pushing at three
+sigma.
 
 Start-up
 --------
 
-The macro starts from its own noise on every supply ramp. From a 1 us ramp the
-differential envelope grows at least 5700 times within 10 us (ramp bench,
-``growth``, worst at ss_hot, against a limit of 10). ``make startup`` runs the
-same start for 20 us at each corner.
+The macro starts from its own noise on every supply ramp, with the reference
+current rising on the same 1 us edge. The rail is within 5% of its final value
+1.4 to 2.2 us after the ramp starts, and the differential envelope grows at
+least 3860 times within 10 us (ramp bench, ``growth``, worst at ff_cold,
+against a limit of 10). ``make startup`` runs the same start for 20 us at each
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -575,34 +580,35 @@ same start for 20 us at each corner.
      - ff_cold
      - Unit
    * - Amplitude at 90% of its final value
-     - 11.3
-     - 11.6
-     - 9.7
      - 11.9
+     - 12.0
+     - 11.9
+     - 12.8
      - us
    * - Frequency within 10 ppm of its final value
-     - 11.6
-     - 12.0
-     - 10.3
-     - 12.4
+     - 12.5
+     - 12.5
+     - 12.3
+     - 13.6
      - us
    * - Start-up supply current, largest 100 ns mean
-     - 1.65
-     - 1.50
-     - 1.61
-     - 1.77
+     - 1.28
+     - 1.25
+     - 1.27
+     - 1.29
      - mA
    * - Supply current after start-up
-     - 1.29
+     - 1.27
      - 1.24
-     - 1.28
-     - 1.33
+     - 1.27
+     - 1.29
      - mA
 
-Times are from the start of the supply ramp. The start-up current peaks
-within 0.7 us after the ramp ends, above the settled current, and the supply
-must deliver it. No run has yet separated which branch draws the peak. The plot shows the
-envelope from the ramp bench at ss_hot, the slowest corner at 10 us.
+Times are from the start of the supply ramp. The supply current rises to its
+final value without overshoot, since every current source follows nbias
+through its filter and the regulator's pass follows the error amplifier's
+20 uA tail. The supply must deliver the settled current from about 13 us on.
+The plot shows the envelope from the ramp bench at ss_hot.
 
 .. image:: plots/startup.png
 

@@ -509,189 +509,73 @@ Recorded runs
 =============
 
 Each record below comes from a make target run once on the final design, with
-the whole macro extracted (flosonic_open, fingers merged) unless the record
-says otherwise. The figures at the bench's own step are from the design's
-``signoff run``, the same as the last ``.ci/run`` on a clean clone.
+the regulator, and with the whole macro extracted (flosonic_open, fingers
+merged) unless the record says otherwise. The figures at the bench's own step
+are from the design's ``signoff run``. The previous design's records, without
+the regulator, are quoted where they are compared.
 
 Half-step runs
 --------------
 
 ``make halfstep`` runs steady, ramp and ripple at tt with half their time
-step, in the settling runs too, and ``make halfstep HALF_CORNERS=ss_hot
-HALF_RUN=ripple`` runs the ripple bench at ss_hot, where the spur is worst.
-Both ran on the whole macro extracted. The trapezoidal rule lowers the
-resonance by (w h)^2/12, 27 ppm (0.003 of the band) at the steady bench's
-7 ps.
+step, in the settling runs too, on the whole macro extracted. The
+trapezoidal rule lowers the resonance by (w h)^2/12, 27 ppm (0.003 of the
+band) at the steady bench's 7 ps.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Corner
      - Step
      - Figure at the step
      - Figure at half the step
      - Tenth of the margin
    * - ``steady.band``
-     - tt
      - 7 ps
-     - 0.9581
-     - 0.9602
-     - 0.0042
+     - 0.9627
+     - 0.9648
+     - 0.0037
    * - ``steady.pout_dbm``
-     - tt
      - 7 ps
-     - -16.83
-     - -16.83
-     - 0.32
+     - -17.437
+     - -17.434
+     - 0.26
    * - ``steady.idd_ma``
-     - tt
      - 7 ps
-     - 1.3033
-     - 1.3033
-     - 0.010
+     - 1.2743
+     - 1.2747
+     - 0.013
    * - ``ramp.growth``
-     - tt
      - 40 ps
-     - 6722
-     - 9854
+     - 6718
+     - 15971
      - a factor of 1.9
-   * - ``ripple.spur_dbc``
-     - tt
+   * - ``ramp.vreg_settle_us``
      - 40 ps
-     - -61.99
-     - -62.03
-     - 1.20
+     - 1.612
+     - 1.611
+     - 0.14
    * - ``ripple.spur_dbc``
-     - ss_hot
      - 40 ps
-     - -57.21
-     - -57.27
-     - 0.72
+     - -60.56
+     - -60.62
+     - 1.06
 
-Every change is under a tenth of its margin. The growth margin is taken on a
-log scale, since growth is a ratio of amplitudes, and a tenth of it is a tenth
-of its decades.
-
-``steady.band`` at tt agrees with ``loop.zp_band`` at tt within 0.011 (0.958
-against 0.969), against the 0.02 that the plan allows. The gap grew from
-0.005 in the first cut, when the steady window still read a growing envelope.
-
-Start-up
---------
-
-``make startup`` runs the ramp bench stretched to 20 us, with the supply
-current beside the differential voltage, at the four corners on the whole
-macro extracted, and ``flosonic.startup`` reads the time at which the envelope
-first reaches 90% of its final amplitude, the time after which the frequency
-stays within 10 ppm of its final value, and the supply current. Times are from
-the start of the 1 us supply ramp.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Amplitude at 90%
-     - Frequency within 10 ppm
-     - Largest supply current (100 ns mean)
-     - Final supply current
-   * - tt
-     - 11.26 us
-     - 11.59 us
-     - 1.646 mA at 1.21 us
-     - 1.291 mA
-   * - ss_hot
-     - 11.57 us
-     - 11.97 us
-     - 1.504 mA at 1.47 us
-     - 1.244 mA
-   * - ss_cold
-     - 9.69 us
-     - 10.26 us
-     - 1.613 mA at 1.65 us
-     - 1.277 mA
-   * - ff_cold
-     - 11.87 us
-     - 12.37 us
-     - 1.773 mA at 1.00 us
-     - 1.331 mA
-
-While the oscillation is small its frequency sits 230 to 380 ppm above the
-final value and relaxes only once the amplitude saturates, so the frequency
-settles 0.4 to 0.6 us after the amplitude. The 40 ps step lowers every
-frequency alike by several hundred ppm, so the settling is read relative to
-the run's own final frequency. A run at 20 ps at tt read 11.47 and 11.07 us
-and the same currents within 0.2%. The supply current peaks just after the
-ramp, above the 1.4 mA that the specification sets for the settled current
-at tt, and no run has yet separated which branch draws it. The final
-current of the 40 ps run is 1% below the steady bench's, which measures at
-7 ps.
-
-Supply spur on the schematic and at other ripple frequencies
--------------------------------------------------------------
-
-The ripple bench on the schematic alone (``signoff sim`` with
-``--schematic``), at the four corners, reads as follows, against -50 dBc,
-beside the same bench on the core alone extracted and on the whole macro
-extracted (the last from the design's ``signoff run``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Spur, schematic
-     - Common-mode ripple, schematic
-     - Spur, core extracted
-     - Spur, macro extracted
-     - Common-mode ripple, macro extracted
-   * - tt
-     - -63.5 dBc
-     - 2.2 mV
-     - -64.3 dBc
-     - -62.0 dBc
-     - 2.2 mV
-   * - ss_hot
-     - -57.4 dBc
-     - 8.2 mV
-     - -58.2 dBc
-     - -57.2 dBc
-     - 7.8 mV
-   * - ss_cold
-     - -58.1 dBc
-     - 9.7 mV
-     - -58.5 dBc
-     - -60.8 dBc
-     - 8.6 mV
-   * - ff_cold
-     - -66.7 dBc
-     - 0.8 mV
-     - -66.6 dBc
-     - -65.3 dBc
-     - 0.9 mV
-
-The worst margin is 7.2 dB, at ss_hot on the whole macro. The drawn bias,
-OTA and buffer moved the spur by 1 to 2 dB either way, with the common-mode
-ripple on the drains almost unchanged, and no run has separated which part of
-the new wiring moved it. With the fingers merged a ripple
-run of the whole macro takes about 3 minutes on one core.
-
-``make ripple-frequencies`` runs the ripple bench at ss_hot with 3 MHz and
-30 MHz of 20 mV ripple in place of 10 MHz, on the whole macro extracted. At
-3 MHz the spur reads -67.1 dBc with 6.2 mV of common-mode ripple on the
-drains. At 30 MHz it reads -51.3 dBc with 17.4 mV, since the common-mode loop
-has little gain left there. The first cut read -50.5 and -51.5 dBc. The
-specification holds the spur at 10 MHz alone, so the 30 MHz figure is
-recorded and gates nothing.
+Every change but the growth's is under a tenth of its margin. The growth is
+a ratio of amplitudes, so its margin is taken in decades, and halving the
+step moved it by a factor of 2.4 against a tenth of 2.8 decades (a factor of
+1.9), mostly through the noise-seeded reference window (18 uV at 40 ps, 9 uV
+at 20 ps), while the final envelope moved by 18%. The growth stays hundreds of
+times over its limit at both steps. In the previous design the same run moved
+it by a factor of 1.5.
 
 Large-signal pushing
 --------------------
 
 ``make pushing`` runs the steady bench at 1.08 and 1.32 V at each corner, at
-its 7 ps step and at 3.5 ps, and prints the frequency change that a reader of
-the temperature sees. It ran once on the whole macro extracted (flosonic_open,
-fingers merged). The zero-phase pushing of the loop bench, the
-specification's figure, is given beside it from the same design's
-``signoff run``.
+its 7 ps step, at 3.5 ps, and at 7 ps with the reference's 1 Mohm removed
+(build/pushing/table.txt). The zero-phase pushing of the loop bench, the
+specification's figure, is beside it from the design's ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -700,126 +584,130 @@ specification's figure, is given beside it from the same design's
      - f at 1.08 V, 7 ps
      - Large-signal pushing, 7 ps
      - Large-signal pushing, 3.5 ps
+     - Without the 1 Mohm, 7 ps
      - Zero-phase pushing
+     - Before the regulator, 7 ps
    * - tt
-     - 407.4439 MHz
+     - 407.45877 MHz
+     - +0.34 ppm
+     - +0.33 ppm
+     - -0.23 ppm
+     - 0.66 ppm
      - -7.87 ppm
-     - -7.86 ppm
-     - 0.56 ppm
    * - ss_hot
-     - 404.5675 MHz
-     - -6.50 ppm
-     - -6.49 ppm
-     - 0.88 ppm
-   * - ss_cold
-     - 409.3971 MHz
-     - -9.96 ppm
-     - -9.94 ppm
-     - 4.57 ppm
-   * - ff_cold
-     - 409.4147 MHz
-     - -7.02 ppm
-     - -7.01 ppm
+     - 404.58515 MHz
+     - -0.07 ppm
+     - -0.07 ppm
+     - -0.27 ppm
      - 0.68 ppm
+     - -6.50 ppm
+   * - ss_cold
+     - 409.41535 MHz
+     - +0.37 ppm
+     - +0.38 ppm
+     - -0.24 ppm
+     - 0.17 ppm
+     - -9.96 ppm
+   * - ff_cold
+     - 409.42936 MHz
+     - +0.39 ppm
+     - +0.36 ppm
+     - -0.47 ppm
+     - 0.82 ppm
+     - -7.02 ppm
 
-The oscillation that a reader sees falls by 6.5 to 10 ppm from 1.08 to 1.32 V,
-more than the zero-phase frequency moves. The motional amplitude rises by
-about 40% across the range (from 26 to 36 V at ss_cold), which points to
-amplitude-dependent capacitance on xp and xn that the small-signal loop does
-not see, and no run has yet separated that cause. Halving the step moved the
-figure by at most 0.015 ppm. With only the core extracted the same target read
--7.84, -6.24, -9.46 and -7.12 ppm, so the wiring of the whole macro added at
-most 0.5 ppm. The specification's row holds the zero-phase figure, which stays
-the row's figure, and the large-signal figure stays inside both the 40 ppm
-row and the 15 ppm stretch row at every corner.
+The oscillation that a reader sees now moves by -0.07 to +0.39 ppm from 1.08
+to 1.32 V, against -6.5 to -10 ppm before the regulator, so the target of
+3 ppm is met at every corner. The differential swing still rises by about 2%
+across the range (0.418 to 0.427 V peak at tt), against 14% before. The
+reference's 1 Mohm accounts for 0.2 to 0.9 ppm. Halving the step moved the
+figure by at most 0.03 ppm.
 
-Crossings
----------
+Start-up
+--------
 
-``make crossings`` runs the loop, cmfb, latch and steady benches once at six
-crossings of the specification's ranges, listed in benches/crossings.toml.
-The first run, before the vcmref offset was raised, missed the latch row
-(82 mV) and the low-frequency loop gain row (-9.1 dB) at ss with bcs passives
-and 120 C, and is described above. The run of the final design, on the whole
-macro extracted, reads:
+``make startup`` runs the ramp bench stretched to 20 us at the four corners,
+with iref raised on the supply's 1 us edge as in every bench that ramps the
+supply. On the whole macro extracted ``flosonic.startup`` reads the time at
+which the envelope first reaches 90% of its final amplitude, the time after
+which the frequency stays within 10 ppm of its final value, and the supply
+current as its largest 100 ns mean. Times are from the start of the ramp.
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - Loop gain dc to 40 MHz, dB
-     - Zero-phase gain, dB
-     - Zero-phase band
-     - Pushing, ppm
-     - CMFB phase margin, deg
-     - Latch drain offset, mV
-     - Steady band
-     - Output power, dBm
-     - Supply current, mA
-   * - ff, 1.08 V, 120 C, bcs
-     - -13.9
-     - 6.43
-     - 0.972
-     - 2.6
-     - 81
-     - 20.1
-     - 0.960
-     - -17.4
-     - 1.26
-   * - ss, 1.32 V, -40 C, wcs
-     - -11.6
-     - 9.31
-     - 0.966
-     - 4.6
-     - 72
-     - 22.4
-     - 0.956
-     - -16.3
-     - 1.35
-   * - ss, 1.08 V, -40 C, bcs
-     - -13.0
-     - 7.71
-     - 0.976
-     - 3.0
-     - 76
-     - 18.2
-     - 0.963
-     - -16.9
-     - 1.27
-   * - ss, 1.08 V, 120 C, bcs
-     - -13.0
-     - 6.73
-     - 0.972
-     - 2.3
-     - 85
-     - 27.7
-     - 0.962
-     - -17.6
-     - 1.23
-   * - ff, 1.32 V, -40 C, wcs
-     - -11.6
-     - 8.93
-     - 0.966
-     - 1.6
-     - 69
-     - 22.6
-     - 0.954
-     - -16.3
-     - 1.37
-   * - ff, 1.32 V, 120 C, wcs
-     - -13.9
-     - 7.57
-     - 0.964
-     - 1.5
-     - 81
-     - 16.1
-     - 0.953
-     - -17.0
-     - 1.31
+   * - Corner
+     - Amplitude at 90%
+     - Frequency within 10 ppm
+     - Largest supply current
+     - Final supply current
+   * - tt
+     - 11.88 us
+     - 12.50 us
+     - 1.275 mA
+     - 1.270 mA
+   * - ss_hot
+     - 12.01 us
+     - 12.51 us
+     - 1.248 mA
+     - 1.242 mA
+   * - ss_cold
+     - 11.93 us
+     - 12.31 us
+     - 1.271 mA
+     - 1.269 mA
+   * - ff_cold
+     - 12.84 us
+     - 13.61 us
+     - 1.292 mA
+     - 1.289 mA
 
-Every figure with a row meets it, so no crossing is kept as a row or listed as
-pending. The thinnest margin is the zero-phase gain at ff, 1.08 V and 120 C,
-6.43 dB against 6 dB, which no locked corner reaches. The run
-is ``make crossings``, and benches/crossings.py prints the same figures with
-signoff's verdicts as build/crossings/run/table.md.
+Before the regulator, with a dc reference in the ramp bench, the amplitude
+reached 90% at 9.7 to 11.9 us and the frequency settled at 10.3 to 12.4 us,
+and the current peaked at 1.50 to 1.77 mA. The reference on the supply's edge
+holds every current source behind nbias's filter, so the start is 0.6 to
+2.2 us later, and the supply current now rises to its final value without
+overshoot. The same run on the schematic, with each branch's current from its
+devices, reads at tt a final 0.759 mA through the pass, which feeds the
+split sources (0.631 mA), the fixed-load sink (0.039 mA), the OTA
+(0.056 mA) and the bias block (0.050 mA), 0.459 mA in the buffer and
+0.028 mA in the regulator's own PMOS branches, and no branch peaks more than
+1% above its final current at any corner.
 
+Supply spur at other ripple frequencies
+---------------------------------------
+
+``make ripple-frequencies`` runs the ripple bench at ss_hot with 3 MHz and
+30 MHz of 20 mV ripple in place of 10 MHz, on the whole macro extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple
+     - Spur
+     - Common-mode ripple on the drains
+     - Before the regulator
+   * - 3 MHz
+     - -60.3 dBc
+     - 2.4 mV
+     - -67.1 dBc, 6.2 mV
+   * - 10 MHz (``signoff run``)
+     - -58.2 dBc
+     - 3.6 mV
+     - -57.2 dBc, 7.8 mV
+   * - 30 MHz
+     - -58.3 dBc
+     - 8.3 mV
+     - -51.3 dBc, 17.4 mV
+
+The regulator halves the drains' common-mode ripple at every frequency, and
+the 30 MHz spur improves by 7 dB. The 3 MHz spur is 6.8 dB worse than before,
+with less common-mode ripple, because the buffer's tail and pair sit under
+their saturation voltages at ss_hot (see the note on the spur above). The
+target of -60 dBc is met at 3 MHz and missed by 1.7 to 1.8 dB at 10 and
+30 MHz, with the attempts in that note. The specification holds the spur at
+10 MHz alone, with 8.2 dB of margin.
+
+CROSSINGS_PLACEHOLDER
+
+TEMPERATURE_PLACEHOLDER
