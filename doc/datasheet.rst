@@ -70,14 +70,14 @@ Pins
    * - xp, xn
      - analog
      - Resonator terminals, drains of the cross-coupled pair
-     - Metal4, left and right edges at y = 88.1 um, mirror images
+     - Metal4, left and right edges at y = 89.9 um, mirror images
    * - rfout
      - output
      - Buffer output, to the L-match whose shunt inductor returns to vdd
      - Metal3, top edge at x = -8 um
 
 Coordinates are from the macro's origin on the core's axis, with the macro
-from x = -74.6 to 74.6 um and y = -338.9 to 130.2 um.
+from x = -74.6 to 74.6 um and y = -338.9 to 132 um.
 
 Operating conditions
 --------------------
@@ -670,6 +670,40 @@ resonance at the same temperature.
 
 .. image:: plots/frequency_model.png
 
+The model gives the loop's zero-phase frequency, and the oscillation sits
+below it. Settled steady runs at tt and 1.2 V (``make temperature-record``,
+extracted macro) give the oscillation beside the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Oscillation, steady bench
+     - Position in the band
+     - Model
+     - Model's offset from the oscillation
+   * - -40 C
+     - 409.42113 MHz
+     - 0.9633
+     - 409.46705 MHz
+     - +112.2 ppm
+   * - 25 C
+     - 407.45882 MHz
+     - 0.9627
+     - 407.50201 MHz
+     - +106.0 ppm
+   * - 120 C
+     - 404.58974 MHz
+     - 0.9614
+     - 404.62770 MHz
+     - +93.8 ppm
+
+The offset falls by 18.4 ppm from -40 to 120 C, so the oscillation's own
+slope is 0.12 ppm/C less negative than the model's -0.23 ppm/C at tt: the
+macro adds about -0.11 ppm/C to the resonator's -74 ppm/C, 0.15% of the
+sensor's slope, which a reader calibrated at one temperature sees as a gain
+error of that size.
+
 Loop gain and supply spur
 -------------------------
 
@@ -738,8 +772,9 @@ Layout
 ------
 
 The macro is drawn from the kit's PCells, one KLayout script a cell in
-layout/, and measures 146 um by 268.5 um (39,201 um2). The core is in the
-middle, the bias below it, the OTA to its left and the buffer above it.
+layout/, and measures 149.2 um by 470.9 um (70,260 um2). The regulator is at
+the bottom, with its 34 pF stacked over its devices, the bias block above it,
+then the core with the OTA to its left and the buffer above it.
 
 .. list-table::
    :header-rows: 1
@@ -747,8 +782,14 @@ middle, the bias below it, the OTA to its left and the buffer above it.
    * - Cell
      - Size (um)
      - Matching
+   * - flosonic_regulator
+     - 149.2 x 201.9
+     - Pass and diode as one row of fingers with the diode at the centre and
+       dummies at the ends, input pair ABBA with dummies, replica on its
+       resistor beside its cascoded source, reference sinks in one row of
+       one orientation, all under the rail capacitor
    * - flosonic_core
-     - 37.7 x 89.4
+     - 37.7 x 87.9
      - Pair and split sources interdigitated in common centroid with dummies,
        Chp, Cl and Cpf stacked over them, loads and sense resistors mirrored
    * - flosonic_bias
@@ -762,9 +803,10 @@ middle, the bias below it, the OTA to its left and the buffer above it.
      - 48 x 40.1
      - Pair and cascodes as mirror halves about the axis of xp and xn
    * - flosonic_open, flosonic
-     - 146 x 268.5
+     - 149.2 x 470.9
      - xp and xn as mirror images to the two side edges, each over a vss
-       shield under which the supply and bias lines cross
+       shield under which the supply and bias lines cross; the rail on
+       Metal5 up the right side, clear of xp and xn
 
 Every cell has zero DRC errors in the kit's KLayout deck and matches its
 schematic in LVS.
@@ -774,5 +816,6 @@ schematic in LVS.
 Open rows
 ---------
 
-The capless regulator for the core is not designed yet and is the only item
-open. Every row of the specification is met on the extracted macro.
+Every row of the specification is met on the extracted macro. The project's
+own line regulation row (at most 10 mV of rail from 1.08 to 1.32 V) reads
+12.8 to 18.3 mV and stays open in signoff/pending.

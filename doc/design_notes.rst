@@ -708,6 +708,113 @@ target of -60 dBc is met at 3 MHz and missed by 1.7 to 1.8 dB at 10 and
 30 MHz, with the attempts in that note. The specification holds the spur at
 10 MHz alone, with 8.2 dB of margin.
 
-CROSSINGS_PLACEHOLDER
+Crossings
+---------
 
-TEMPERATURE_PLACEHOLDER
+``make crossings`` runs the loop, cmfb, latch, regulator and steady benches
+once at six crossings of the specification's ranges, listed in
+benches/crossings.toml, on the whole macro extracted
+(build/crossings/run/table.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Loop gain dc to 40 MHz, dB
+     - Zero-phase gain, dB
+     - Zero-phase band
+     - Pushing, ppm
+     - CMFB phase margin, deg
+     - Latch drain offset, mV
+     - Regulator phase margin, deg
+     - Rail ripple at 30 MHz
+     - Output power, dBm
+   * - ff, 1.08 V, 120 C, bcs
+     - -12.6
+     - 5.93 (missed)
+     - 0.974
+     - 2.3
+     - 108
+     - 32.2
+     - 70
+     - 0.39
+     - -18.4
+   * - ss, 1.32 V, -40 C, wcs
+     - -13.6
+     - 9.22
+     - 0.973
+     - 0.2
+     - 95
+     - 17.6
+     - 69
+     - 0.37
+     - -16.9
+   * - ss, 1.08 V, -40 C, bcs
+     - -14.2
+     - 7.44
+     - 0.980
+     - 1.0
+     - 112
+     - 22.4
+     - 71
+     - 0.38
+     - -17.5
+   * - ss, 1.08 V, 120 C, bcs
+     - -9.94 (missed)
+     - 6.39
+     - 0.974
+     - 3.4
+     - 125
+     - 47.1
+     - 74
+     - 0.38
+     - -18.7
+   * - ff, 1.32 V, -40 C, wcs
+     - -13.4
+     - 8.87
+     - 0.972
+     - 0.3
+     - 81
+     - 17.9
+     - 66
+     - 0.37
+     - -16.9
+   * - ff, 1.32 V, 120 C, wcs
+     - -14.3
+     - 7.42
+     - 0.969
+     - 0.7
+     - 96
+     - 14.2
+     - 70
+     - 0.42
+     - -17.7
+
+Two binding rows are missed at crossings that no locked corner reaches, and
+both stand in signoff/pending. At ff, 1.08 V, 120 C and bcs passives the
+zero-phase gain reads 5.93 dB, against 6.43 dB before the regulator: the
+rail is 0.74 V there, and the loads, with 0.19 V across them at 120 C, lose
+output resistance. At ss, 1.08 V, 120 C and bcs passives the low-frequency
+loop gain reads -9.94 dB and the latch offset 47 mV, the case that R20 mended
+by raising vcmref's resistor: at bcs the replica's 24 kohm falls to 21.6 kohm
+and the split sources keep little margin over their knee. Two attempts on the
+schematic at those crossings (``signoff sim`` of copies) read, against
+5.71 dB and -8.33 dB for the design as built on the schematic: vcmref's and
+the regulator's replica resistors 6% longer, 5.61 dB and -10.35 dB; the
+rail's level shift 10% larger, 5.93 dB and -9.02 dB. Either raises the rail
+at ss_hot by 14 to 23 mV, where the pass already sits at its saturation
+voltage and the 30 MHz rail ripple rises to 0.46 to 0.47 of the supply's, so
+neither was kept. The line regulation row is missed at every crossing
+(12.6 to 18.1 mV), as at the corners.
+
+Frequency against temperature
+-----------------------------
+
+``make temperature-record`` runs the model record at the four corners and
+settled steady runs at -40, 25 and 120 C at tt on the whole macro extracted
+(build/temperature_record/table.md). The oscillation reads 409.42113,
+407.45882 and 404.58974 MHz (band 0.9633, 0.9627 and 0.9614), and the model
+at 1.2 V sits +112.2, +106.0 and +93.8 ppm above it. The offset spans
+18.4 ppm over the range, against 7.4 ppm before the regulator, where the
+design review had measured band 0.95856, 0.95808 and 0.95719. The datasheet
+gives the table beside the model.

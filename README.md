@@ -118,7 +118,7 @@ extracted and the rest as schematics. Every one ends with SIGNOFF PASS.
 
 At least 0.8 mS is twice the conductance of the resonator's 2.5 kohm at the
 top of the band, the 6 dB of the zero-phase gain row. The macro measures
-149.2 um by 469.1 um (70,000 um2), of which the regulator takes 149.2 um by
+149.2 um by 470.9 um (70,260 um2), of which the regulator takes 149.2 um by
 201.9 um, most of it the 34 pF on the rail stacked over its devices.
 
 Four planted faults show that the configurations catch a designer's slip.
