@@ -46,9 +46,8 @@ application notes and the layout.
 
 ## Results
 
-Every figure below comes from `signoff run` on every configuration in signoff/
-(`make signoff`) of the final design, on 2026-12-23, and the same figures from
-`.ci/run` on a clean clone (see the run times at the end of this section).
+Every figure below comes from `.ci/run` on a clean clone on 2026-12-23, which
+runs `signoff run` on every configuration in signoff/.
 Every bench of signoff/flosonic.toml simulates the whole macro as drawn and
 extracted by Magic (capacitance only), flosonic_open with the fingers of each
 transistor merged by `make extracted`, and flosonic's straps as its schematic
@@ -139,16 +138,47 @@ row catches it at ss_hot and one other corner (up to 507 fF), a thin catch now
 that Cl is 55 fF. tests/faults/core_layout_drain_typo.patch is a typo in the
 core's layout script that puts two fingers of M2 on xp, and LVS catches it.
 
-RUNTIME_PLACEHOLDER
+The last `.ci/run` on a clean clone (of the commit before this README's run
+times, with an empty HOME) exited 0 in 15.5 minutes on eight cores with
+nothing else running. Every configuration of a drawn cell ends with SIGNOFF
+PASS, and flosonic ends with SIGNOFF OPEN, the line regulation row being its
+only open item. Of the run, the macro's rows took 7.4 minutes and its three
+planted circuit faults 6.6, and the rest (set-up, 271 unit tests with 3 known
+misses, layouts and the seven configurations of the drawn cells) about two
+minutes. A steady run of the whole macro takes 2 to 3 minutes on one core and
+a ramp run about 4.
 
-Nothing of the specification is open. `signoff/pending` holds the project's own
-line regulation row. Three tests of the resonator part are kept as known
+Every locked row is met at the four corners and three sigma. `signoff/pending`
+holds three rows of the project's own: the regulator's line regulation, and
+two rows missed at crossings of the ranges that no locked corner reaches
+(`make crossings`): 5.93 dB of zero-phase gain at ff, 1.08 V, 120 C with bcs
+passives, and -9.94 dB of loop gain below 40 MHz at ss, 1.08 V, 120 C with bcs
+passives. Three tests of the resonator part are kept as known
 misses (`xfail`). They compare the resonator's zero-phase crossings with the
 lossless resonances tabled in the Resonator section of the Flosonic
 architecture, from which the crossings sit 3.05 ppm inside, and a second test
 that allows for that shift passes.
 
-RECORDS_PLACEHOLDER
+The records too long for CI ran once on the final design, on the whole macro
+extracted, and are in the design notes with the runs before the regulator.
+The oscillation that a reader of the temperature sees moves by -0.07 to
++0.39 ppm from 1.08 to 1.32 V (`make pushing`), against -6.5 to -10 ppm
+before, of which 0.2 to 0.9 ppm follows the reference's 1 Mohm. The spur at
+ss_hot reads -60.3, -58.2 and -58.3 dBc for 3, 10 and 30 MHz of ripple
+(`make ripple-frequencies` and `signoff run`), against -67.1, -57.2 and
+-51.3 dBc before. The amplitude reaches 90% 11.9 to 12.8 us after the start of
+the ramp and the frequency settles within 10 ppm by 12.3 to 13.6 us
+(`make startup`), with the supply current rising to its final 1.24 to
+1.29 mA without overshoot, against a peak of 1.77 mA before. The oscillation
+at tt sits 94 to 112 ppm below the model's zero-phase frequency from 120 to
+-40 C (`make temperature-record`).
+
+Against the targets set for the regulator: the large-signal pushing of 3 ppm
+or less at every corner is met (0.39 ppm at most), pushing_mismatch of 3 ppm
+or less is met (1.18 ppm), a zero-phase gain of 7 dB or more is met
+(7.22 dB at ff_cold), the supply current stays under 1.4 mA at tt (1.27 mA),
+and a spur of -60 dBc or less is met at 3 MHz at ss_hot and missed at 10 and
+30 MHz (-58.2 and -58.3 dBc), with the attempts in the design notes.
 
 ## Getting started
 
