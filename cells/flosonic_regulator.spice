@@ -13,17 +13,16 @@ XMa gate vrep tail vss sg13_lv_nmos w=10u l=0.5u ng=2
 XMb side vshift tail vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * pass, a 1:108 mirror of the diode, so its gate follows vdd above the loop's bandwidth
-* l=0.26u for output resistance, wide for 0.1 V of headroom at ss_cold
+* l=0.26u for output resistance, wide since it has 0.15 V across it at ss_cold
 XMd gate gate vdd vdd sg13_lv_pmos w=8.7u l=0.26u ng=1
 XMpass vreg gate vdd vdd sg13_lv_pmos w=936u l=0.26u ng=72
-
 
 * a third of the other side's current returned to the diode, which raises the dc loop gain
 XMe side side vdd vdd sg13_lv_pmos w=13u l=0.26u ng=1
 XMf gate side vdd vdd sg13_lv_pmos w=4.3u l=0.26u ng=1
 
-* sense level shift, 4 uA over 45 kohm, so the pair compares the drains' level with the replica
-* the pass then keeps 0.45 V of gate drive at ss_cold
+* sense level shift, 4 uA over 59 kohm, so the pair compares the drains' level with the replica
+* and its tail sits low enough for the pass gate to fall to about 0.55 V at ss_cold
 XMls vshift nref vss vss sg13_lv_nmos w=1.92u l=2u ng=1
 XRh vsense vshift vss rppd w=0.5u l=114.4u
 
