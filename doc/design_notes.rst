@@ -379,9 +379,10 @@ The reference's 1 Mohm moves iref by 1.2% across the range, and every current
 in the regulator is mirrored from iref, so about 3.3 mV of the replica's and
 2.7 mV of the level shift's share follow the bench's reference and not the
 regulator. A reference independent of iref would need its own self-biased
-current with a start-up circuit. The rail's change costs about 0.3 ppm of
-large-signal pushing per 10 mV (the architecture's 0.02 ppm/mV of swing), so
-the pushing rows and targets are not limited by it.
+current with a start-up circuit. At the architecture's 0.02 ppm/mV of
+swing-driven pushing, the 12.8 to 18.3 mV of rail cost 0.26 to 0.37 ppm, so
+the pushing rows and targets are not limited by it; the large-signal pushing
+of the whole macro is -0.07 to +0.39 ppm (``make pushing``).
 
 Gate resistor against light-load phase margin
 ----------------------------------------------

@@ -11,6 +11,14 @@ MODEL_SUPPLY_V = 1.2
 COLUMNS = ("temp_c", "f_hz", "band", "model_hz", "model_offset_ppm")
 
 
+def at_temperatures(found, temperatures, missing_message):
+    """The entries of found at each temperature, in order; fails naming the temperatures that have none."""
+    missing = [t for t in temperatures if float(t) not in found]
+    if missing:
+        raise MeasurementError(f"{missing_message} {', '.join(f'{t:g} C' for t in missing)}")
+    return {t: found[float(t)] for t in temperatures}
+
+
 def run_folders(runs, corner, temperatures):
     """Run folder of each temperature, from the names that --at temp gives them, such as tt_temp_-40.0."""
     found = {}
@@ -22,10 +30,7 @@ def run_folders(runs, corner, temperatures):
         if temp_c in found:
             raise MeasurementError(f"{folder}: a second run at {temp_c:g} C")
         found[temp_c] = folder
-    missing = [t for t in temperatures if float(t) not in found]
-    if missing:
-        raise MeasurementError(f"{runs}: no {corner} run at {', '.join(f'{t:g} C' for t in missing)}")
-    return {t: found[float(t)] for t in temperatures}
+    return at_temperatures(found, temperatures, f"{runs}: no {corner} run at")
 
 
 def read_model(path, corner, temperatures, vdd=MODEL_SUPPLY_V):
@@ -51,10 +56,7 @@ def read_model(path, corner, temperatures, vdd=MODEL_SUPPLY_V):
             if temp_c in found:
                 raise MeasurementError(f"{path}: line {line}: a second row at {corner}, {vdd:g} V, {temp_c:g} C")
             found[temp_c] = freq
-    missing = [t for t in temperatures if float(t) not in found]
-    if missing:
-        raise MeasurementError(f"{path}: no row at {corner}, {vdd:g} V, {', '.join(f'{t:g} C' for t in missing)}")
-    return {t: found[float(t)] for t in temperatures}
+    return at_temperatures(found, temperatures, f"{path}: no row at {corner}, {vdd:g} V,")
 
 
 def rows(runs, model_csv, corner, temperatures):
