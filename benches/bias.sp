@@ -14,8 +14,8 @@ Rref vdd iref 1meg
 Cref vdd iref 1p
 
 * the blocks wired as in flosonic_open, gates closed across the drains and the sense on the rail as in flosonic
-Xregulator vdd 0 iref vreg vreg flosonic_regulator
-Xbias vreg 0 iref nbias vcmref vcas flosonic_bias
+Xregulator vdd 0 iref refdiode vreg vreg flosonic_regulator
+Xbias vreg 0 refdiode nbias vcmref vcas flosonic_bias
 Xcore vreg 0 xp xn xn xp nbias pgate vcm flosonic_core
 Xcmfb vreg 0 vcm vcmref nbias pgate flosonic_cmfb
 Xbuffer vdd 0 xp xn nbias vcas rfout flosonic_buffer

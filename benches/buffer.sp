@@ -13,8 +13,8 @@ Cref vdd iref 1p
 
 * the bias on the rail as in the macro, since vcas sets the buffer's headroom
 * the split sources, the fixed-load sink and the ota tail stand as one sink for the regulator's load
-Xregulator vdd 0 iref vreg vreg flosonic_regulator
-Xbias vreg 0 iref nbias vcmref vcas flosonic_bias
+Xregulator vdd 0 iref refdiode vreg vreg flosonic_regulator
+Xbias vreg 0 refdiode nbias vcmref vcas flosonic_bias
 XMload vreg nbias 0 0 sg13_lv_nmos w=330u l=2u ng=55
 Xdut vdd 0 xp xn nbias vcas rfout flosonic_buffer
 Xmatch rfout vdd ant lmatch

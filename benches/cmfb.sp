@@ -27,7 +27,7 @@ Vx k pgate dc 0
 Iz 0 junction dc 0 ac 0
 
 * a starting point near the corners' operating points, since gmin stepping alone failed at one supply of a mismatch sample
-.nodeset v(vreg)=0.9 v(xp)=0.72 v(xn)=0.72 v(pgate)=0.33 v(pgate_ota)=0.33 v(iref)=0.38
+.nodeset v(vreg)=0.9 v(xp)=0.72 v(xn)=0.72 v(pgate)=0.33 v(pgate_ota)=0.33 v(xdut.refdiode)=0.38
 
 .control
 set wr_singlescale

@@ -15,9 +15,9 @@ Cref vdd iref 1p
 
 * the regulator's own current is what enters at vdd and does not leave at the rail
 Vin vdd vddin dc 0
-Xdut vddin 0 iref vsense vreg flosonic_regulator
+Xdut vddin 0 iref refdiode vsense vreg flosonic_regulator
 Vrail vreg rail dc 0
-Xbias rail 0 iref nbias vcmref vcas flosonic_bias
+Xbias rail 0 refdiode nbias vcmref vcas flosonic_bias
 Iload rail 0 {load}
 Ccore rail 0 {core_cap}
 

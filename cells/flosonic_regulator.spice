@@ -1,8 +1,19 @@
-.subckt flosonic_regulator vdd vss iref vsense vreg
+.subckt flosonic_regulator vdd vss iref refdiode vsense vreg
+
+* reference input, held about 0.17 V below vdd so that a source whose output resistance returns to vdd
+* delivers the same current across the supply range; the bias block's diode takes it at refdiode
+* 20 uA in weak inversion for a low gate-source voltage
+XMin refdiode inbias iref vdd sg13_lv_pmos w=10u l=0.5u ng=1
+* 2 uA, long for a gate-source voltage about 0.1 V above XMin's, and 2 uA over 100 kohm for the rest
+XMib inbias_top inbias_top vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+XRib inbias_top inbias vss rhigh w=0.5u l=36.8u
+XMis inbias nref vss vss sg13_lv_nmos w=0.96u l=2u ng=1
+* a few hundred nA with the supply on its gate, so that the input conducts before nref exists
+XMst inbias_top vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1
 
 * reference filter, 100 kohm and 2.5 pF, about 0.6 MHz
 * taken before the bias block's 114 kHz filter, so the rail settles within the ramp bench's first microseconds
-XRf iref nref vss rhigh w=0.5u l=36.8u
+XRf refdiode nref vss rhigh w=0.5u l=36.8u
 XCf nref vss cap_cmim w=40.8u l=40.8u
 
 * error amplifier tail, 20 uA at the reference diode's density
@@ -14,7 +25,13 @@ XMb side vshift tail vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * pass, a 1:108 mirror of the diode, so its gate follows vdd above the loop's bandwidth
 * l=0.26u for output resistance, wide since it has 0.15 V across it at ss_cold
-XMd gate gate vdd vdd sg13_lv_pmos w=8.7u l=0.26u ng=1
+* the diode's drain is held at the rail by XMk, so that it sees the pass's drain-source voltage and the
+* mirror ratio stays put as the supply moves; the loop then corrects no pass conductance
+XMd diode_drain gate vdd vdd sg13_lv_pmos w=8.7u l=0.26u ng=1
+XMk gate kbias diode_drain vdd sg13_lv_pmos w=8.7u l=0.26u ng=1
+* XMk's gate one gate-source voltage below the rail, 2 uA at XMk's density
+XMkd kbias kbias vreg vdd sg13_lv_pmos w=1.6u l=0.26u ng=1
+XMks kbias nref vss vss sg13_lv_nmos w=0.96u l=2u ng=1
 XMpass vreg gate vdd vdd sg13_lv_pmos w=936u l=0.26u ng=72
 
 * a third of the other side's current returned to the diode, which raises the dc loop gain
