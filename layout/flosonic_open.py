@@ -151,18 +151,18 @@ via("Metal2", "Metal3", VSENSE_X, VREG_STRAP_Y, 0.5, 0.5)
 VSENSE_STUB_END = 19.5
 rect("Metal3", VSENSE_STUB_END, VREG_STRAP_Y - 0.25, VSENSE_X + 0.25, VREG_STRAP_Y + 0.25)
 
-# iref from the bias block's pin across the gap to the regulator's column, which runs to the bottom edge
+# refdiode: the bias block's iref pin across the gap to the regulator's top edge
 x, y = pin(bias, "iref")
-iref_x, iref_y = pin(regulator, "iref")
-iref_gap_y = regulator_box.top + 2.0
-rect("Metal3", x - 0.3, iref_gap_y - 0.25, x + 0.3, y)
-rect("Metal3", iref_x - 0.25, iref_gap_y - 0.25, x + 0.3, iref_gap_y + 0.25)
-rect("Metal3", iref_x - 0.25, iref_y, iref_x + 0.25, iref_gap_y + 0.25)
+refdiode_x, refdiode_y = pin(regulator, "refdiode")
+refdiode_gap_y = regulator_box.top + 2.0
+rect("Metal3", x - 0.3, refdiode_gap_y - 0.25, x + 0.3, y)
+rect("Metal3", refdiode_x - 0.25, refdiode_gap_y - 0.25, x + 0.3, refdiode_gap_y + 0.25)
+rect("Metal3", refdiode_x - 0.25, refdiode_y, refdiode_x + 0.25, refdiode_gap_y + 0.25)
 
 # ports
 label("Metal2", "vss", vss_trunk_x, 20.0)
 label("Metal2", "vdd", sum(VDD_TRUNK) / 2, 20.0)
-label("Metal3", "iref", iref_x, regulator_box.bottom + 0.3)
+label("Metal3", "iref", *pin(regulator, "iref"))
 label("Metal5", "vreg", sum(VREG_TRUNK) / 2, 0.0)
 label("Metal3", "vsense", VSENSE_STUB_END + 0.3, VREG_STRAP_Y)
 label("Metal2", "ga", *core["ga"][1:])

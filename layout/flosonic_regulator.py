@@ -2,16 +2,21 @@ import parts
 
 # device sizes, as in the schematic (finger width and length in um)
 PASS_FINGER, PASS_L, PASS_FINGERS = 13.0, 0.26, 72
-DIODE_FINGER = 8.7
+DIODE_FINGER, XMKD_FINGER = 8.7, 1.6
 XME_FINGER, XMF_FINGER = 13.0, 4.3
 PAIR_FINGER, PAIR_L = 5.0, 0.5
 SINK_L = 2.0
-SINKS = {"XMt": (4.8, 2), "XMls": (1.92, 1), "XMrs": (1.92, 1), "XMrsc": (9.6, 1), "XMcs": (0.96, 1), "XMcsc": (4.8, 1)}
+SINKS = {"XMt": (4.8, 2), "XMls": (1.92, 1), "XMrs": (1.92, 1), "XMrsc": (9.6, 1), "XMcs": (0.96, 1), "XMcsc": (4.8, 1),
+         "XMks": (0.96, 1)}
 REPLICA_FINGER, REPLICA_L, REPLICA_CASCODE_L = 4.0, 1.0, 0.5
 XMCB_FINGER, XMCB_L = 1.0, 2.0
 XMREP_FINGER, XMREP_L = 1.92, 0.13
+XMIN_FINGER, XMIN_L = 10.0, 0.5
+XMIB_FINGER, XMIB_L = 2.0, 1.0
+XMIS_FINGER = 0.96
+XMST_W, XMST_L = 0.15, 20.0
 RES_W = 0.5
-RF_L, RH_L, ROFF_L = 36.8, 114.4, 117.5
+RF_L, RIB_L, RH_L, ROFF_L = 36.8, 36.8, 114.4, 117.5
 RESR_W, RESR_L = 4.0, 4.0
 CO_W, CO_L = 72.0, 62.5
 CF_SIDE, CR_SIDE = 40.8, 20.0
@@ -22,9 +27,10 @@ HALF_WIDTH = GAP / 2 + CO_W + 0.6
 CAP_Y = 3.0
 ROW_PITCH = CO_L + GAP
 
-# vertical lines: vss and vdd columns at the sides, iref and vsense down the left
+# vertical lines: vss and vdd columns at the sides, iref, refdiode and vsense down the left
+# and vdd on Metal4 from the pass row down to the reference input
 VSS_X, VDD_X = -70.0, 70.0
-IREF_X, VSENSE_X, GATE_X = -47.0, -52.0, -42.0
+IREF_X, VSENSE_X, GATE_X, REFERENCE_VDD_X = -47.0, -52.0, -42.0, -39.0
 
 draw = parts.Drawing("flosonic_regulator")
 rect, label, stack, via = draw.rect, draw.label, draw.stack, draw.via
@@ -67,7 +73,7 @@ rect("Metal1", -HALF_WIDTH, top_rail[0], HALF_WIDTH, top_rail[1])
 rect("Metal2", VSS_X - 1.5, 0.0, VSS_X + 1.5, HEIGHT)
 stack("Metal1", "Metal2", VSS_X - 1.5, 0.0, VSS_X + 1.5, 2.0)
 
-# pass row under the vreg rail: dummy, 36 pass fingers, the diode, 36 pass fingers, dummy, then XMe and XMf
+# pass row under the vreg rail: dummy, 36 pass fingers, the diode and XMk, 36 pass fingers, dummy, then XMe and XMf
 pass_y = top_rail[0] - 1.0 - PASS_FINGER
 half = PASS_FINGERS // 2
 x0 = -40.0
@@ -75,7 +81,9 @@ pcell("ntap1", x0, pass_y, w="1u", l=f"{PASS_FINGER}u")
 dummy_left, pass_left = row("pmos", [(PASS_FINGER, PASS_L, 1), (PASS_FINGER, PASS_L, half)], x0 + 2.0, pass_y, 0.5)
 # well ties on either side of the diode, since the row's ends are too far from its middle (LU.a)
 centre_taps = [pass_left.x + pass_left.width + 0.8]
-diode = draw.mos("pmos", DIODE_FINGER, PASS_L, 1, centre_taps[0] + 1.8, pass_y)
+# XMd and XMk as one island of two fingers, diode_drain the column they share
+diode = draw.mos("pmos", DIODE_FINGER, PASS_L, 2, centre_taps[0] + 1.8, pass_y)
+xmkd = draw.mos("pmos", XMKD_FINGER, PASS_L, 1, diode.x + diode.pitch, pass_y + PASS_FINGER - XMKD_FINGER)
 centre_taps.append(diode.x + diode.width + 0.8)
 pass_right, dummy_right = row("pmos", [(PASS_FINGER, PASS_L, half), (PASS_FINGER, PASS_L, 1)],
                               centre_taps[1] + 1.8, pass_y, 0.5)
@@ -113,14 +121,28 @@ for dummy in (dummy_left, dummy_right):
     poly_bar(left - 0.05, pass_y + PASS_FINGER + 0.18, right + 0.05, pass_y + PASS_FINGER + 0.54)
     rect("Metal1", dummy.column(0) - 0.08, pass_y + PASS_FINGER, dummy.column(1) + 0.08, pass_y + PASS_FINGER + 0.6)
 
-# gate bar under the pass fingers and the diode, the diode's drain onto it, a Metal2 gate line below
-poly_bar(pass_left.gate(1)[0], pass_y - 0.54, pass_right.gate(half)[1], pass_y - 0.18)
-diode.strap(1, pass_y - 0.5, pass_y)
+# gate bars under the pass fingers, broken under XMk, each with a tab down to a Metal2 gate line
+# XMk's drain down to the same line
+poly_bar(pass_left.gate(1)[0], pass_y - 0.54, diode.gate(1)[1], pass_y - 0.18)
+poly_bar(pass_right.gate(1)[0], pass_y - 0.54, pass_right.gate(half)[1], pass_y - 0.18)
 gate_y = pass_y - 1.3
-x = diode.column(1)
-rect("Metal1", x - 0.3, gate_y - 0.3, x + 0.3, pass_y - 0.23)
-via("Metal1", "Metal2", x, gate_y, 0.5, 0.5)
+for device in (diode, pass_right):
+    x = sum(device.gate(1)) / 2
+    rect("Metal1", x - 0.15, gate_y - 0.3, x + 0.15, pass_y - 0.23)
+    via("Metal1", "Metal2", x, gate_y, 0.5, 0.5)
+diode.strap(2, gate_y - 0.3, pass_y)
+via("Metal1", "Metal2", diode.column(2), gate_y, 0.29, 0.6)
 rect("Metal2", GATE_X - 0.25, gate_y - 0.25, VDD_X - 3.0, gate_y + 0.25)
+
+# kbias: XMk's gate from above, up to XMkd's gate and drain, XMkd's source onto the vreg rail
+left, right = diode.gate(2)
+poly_bar(left - 0.05, pass_y + DIODE_FINGER + 0.18, right + 0.05, pass_y + DIODE_FINGER + 0.54)
+poly_bar(left - 0.05, xmkd.y - 0.54, xmkd.column(1) + 0.1, xmkd.y - 0.18)
+xmkd.strap(1, xmkd.y - 0.45, xmkd.y)
+xmkd.strap(0, xmkd.y + XMKD_FINGER, top_rail[0] + 0.1)
+kbias_x, kbias_y = (left + right) / 2, (pass_y + DIODE_FINGER + xmkd.y) / 2
+rect("Metal1", kbias_x - 0.15, pass_y + DIODE_FINGER + 0.3, kbias_x + 0.15, xmkd.y - 0.3)
+via("Metal1", "Metal4", kbias_x, kbias_y, 0.5, 0.5)
 
 # XMe and XMf: side bar on top, XMe's drain onto it, XMf's drain down to the gate line
 poly_bar(xme.gate(1)[0], pass_y + PASS_FINGER + 0.18, xmf.gate(1)[1], pass_y + PASS_FINGER + 0.54)
@@ -139,9 +161,9 @@ vss_bar = (sink_bottom - 3.0, sink_bottom - 1.0)
 rect("Metal1", VSS_X - 1.5, vss_bar[0], 56.0, vss_bar[1])
 pcell("ptap1", VSS_X, (vss_bar[0] + vss_bar[1]) / 2 - 0.35, w=f"{round(56.0 - 1.0 - VSS_X, 3)}u", l="0.7u")
 stack("Metal1", "Metal2", VSS_X - 1.5, vss_bar[0], VSS_X + 1.5, vss_bar[1])
-for name, column in (("XMt", 0), ("XMt", 2), ("XMls", 0), ("XMrs", 0), ("XMcs", 0)):
+for name, column in (("XMt", 0), ("XMt", 2), ("XMls", 0), ("XMrs", 0), ("XMcs", 0), ("XMks", 0)):
     sinks[name].strap(column, vss_bar[1] - 0.1, sinks[name].y)
-first, last = sinks["XMt"], sinks["XMcsc"]
+first, last = sinks["XMt"], sinks["XMks"]
 poly_bar(first.gate(1)[0], sink_top + 0.18, last.gate(1)[1], sink_top + 0.54)
 
 # cascoded sinks: each sink's drain to its cascode's source on Metal2
@@ -156,6 +178,13 @@ drain_y = sink_top - 1.4
 drains = {net: sinks[name].column(1) for net, name in
           (("tail", "XMt"), ("vshift", "XMls"), ("rmirror", "XMrsc"), ("rcas", "XMcsc"))}
 vias("Metal1", "Metal3", [(x, drain_y) for x in drains.values()])
+
+# kbias on Metal4 from XMks's drain up to the pass row, over the nref line
+xmks = sinks["XMks"]
+x, y = xmks.column(1), xmks.y + SINKS["XMks"][0] / 2
+via("Metal1", "Metal4", x, y, 0.29, 0.6)
+rect("Metal4", x - 0.25, y, x + 0.25, kbias_y + 0.25)
+rect("Metal4", x - 0.25, kbias_y - 0.25, kbias_x + 0.25, kbias_y + 0.25)
 
 # nref: a tab off the bar between XMrsc and XMcs
 nref_x = (sinks["XMrsc"].x + sinks["XMrsc"].width + sinks["XMcs"].x) / 2
@@ -220,20 +249,96 @@ rect("Metal1", VSENSE_X - 0.25, foot - 0.15, rh_middle + 0.23, foot + 0.15)
 via("Metal1", "Metal3", VSENSE_X, foot, 0.5, 0.5)
 rect("Metal3", VSENSE_X - 0.25, foot, VSENSE_X + 0.25, HEIGHT)
 
-# XRf: iref at its foot from the column that runs the cell's height, nref at its top onto the sink bar
+# XRf: refdiode at its foot, nref at its top onto the sink bar and down over its body to XMis
 RF_X = -45.0
 rf_top = vss_bar[0] - 0.8
 rf_y = rf_top - 0.28 - RF_L
 pcell("rhigh", RF_X, rf_y, w=f"{RES_W}u", l=f"{RF_L}u")
 rf_middle = RF_X + RES_W / 2
 via("Metal1", "Metal3", rf_middle, rf_top, 0.6, 0.29)
-rect("Metal3", rf_middle - 0.25, rf_top, rf_middle + 0.25, sink_top + 0.6)
 via("Metal1", "Metal3", rf_middle, sink_top + 0.6, 0.5, 0.5)
 rect("Metal1", rf_middle - 0.25, sink_top + 0.23, first.gate(1)[0] + 0.3, sink_top + 0.49)
 foot = rf_y - 0.28
-rect("Metal1", IREF_X - 0.25, foot - 0.15, rf_middle + 0.23, foot + 0.15)
+
+# reference input beside XRf's foot: XMin and XMib over an ntap bar, XRib on its side above them,
+# then XMis and XMst under a ptap bar
+xmin = draw.mos("pmos", XMIN_FINGER, XMIN_L, 1, RF_X + 2.0, foot - 1.5)
+reference_top = xmin.y + XMIN_FINGER
+ntap_y = xmin.y - 1.44
+rib_y = reference_top + 1.26
+nmos_y = rib_y + 1.2
+reference_tab_y = nmos_y + 2.0
+ptap_bar = (reference_tab_y + 0.7, reference_tab_y + 2.3)
+
+# XRib rotated, its head over XMin's gate and its foot over XMib's drain
+gate_middle = sum(xmin.gate(1)) / 2
+rib_x = gate_middle + RIB_L + 0.28
+rib = draw.layout.create_cell("rhigh", "SG13_dev", {"w": f"{RES_W}u", "l": f"{RIB_L}u"})
+draw.top.insert(parts.pya.DCellInstArray(
+    rib.cell_index(), parts.pya.DTrans(parts.pya.DTrans.R90, parts.pya.DVector(rib_x, rib_y))))
+rib_foot = rib_x + 0.28
+xmib = draw.mos("pmos", XMIB_FINGER, XMIB_L, 1, rib_foot - 0.53 - XMIB_L, reference_top - XMIB_FINGER)
+
+# the PCell widens a finger under 0.3 um to 0.3 um at its contacts, so XMst's gate starts 0.37 um in
+xmst_x = rib_foot - XMST_L - 0.59
+pcell("nmos", xmst_x, nmos_y, w=f"{XMST_W}u", l=f"{XMST_L}u", ng=1)
+xmis = draw.mos("nmos", XMIS_FINGER, SINK_L, 1, xmin.x, nmos_y)
+
+# ties: an ntap bar under one NWell for both pmos, a ptap bar over the nmos
+tap_width = xmib.x + xmib.width - xmin.x
+pcell("ntap1", xmin.x, ntap_y, w=f"{round(tap_width, 3)}u", l="1u")
+rect("NWell", xmin.x - 0.31, ntap_y - 0.24, xmin.x + tap_width + 0.31, reference_top + 0.31)
+rect("Metal1", xmin.x - 0.3, ptap_bar[0], xmst_x + 1.5, ptap_bar[1])
+pcell("ptap1", xmin.x, ptap_bar[0] + 0.45, w=f"{round(xmst_x + 1.0 - xmin.x, 3)}u", l="0.7u")
+
+# iref up from the bottom edge to XMin's source, refdiode from XMin's drain and XRf's foot to the top edge
+iref_y = xmin.y + 0.35
+rect("Metal3", IREF_X - 0.25, 0.0, IREF_X + 0.25, iref_y)
+via("Metal2", "Metal3", IREF_X, iref_y, 0.5, 0.5)
+rect("Metal2", IREF_X - 0.25, iref_y - 0.25, xmin.column(1), iref_y + 0.25)
+via("Metal1", "Metal2", xmin.column(1), iref_y, 0.29, 0.6)
+rect("Metal1", IREF_X - 0.25, foot - 0.15, xmin.column(0) + 0.08, foot + 0.15)
 via("Metal1", "Metal3", IREF_X, foot, 0.5, 0.5)
-rect("Metal3", IREF_X - 0.25, 0.0, IREF_X + 0.25, HEIGHT)
+rect("Metal3", IREF_X - 0.25, foot, IREF_X + 0.25, HEIGHT)
+
+# inbias: XMin's gate, XRib's head and XMis's drain
+left, right = xmin.gate(1)
+poly_bar(left - 0.05, reference_top + 0.18, right + 0.05, reference_top + 0.54)
+rect("Metal1", gate_middle - 0.15, reference_top + 0.3, gate_middle + 0.15, rib_y + 0.4)
+x = xmis.column(0)
+rect("Metal1", x - 0.08, rib_y + 0.1, x + 0.08, nmos_y)
+rect("Metal1", x - 0.08, rib_y + 0.1, gate_middle + 0.15, rib_y + 0.4)
+
+# inbias_top: XMib's gate and drain, XRib's foot and XMst's drain on one strap
+left, right = xmib.gate(1)
+poly_bar(left, reference_top + 0.18, right, reference_top + 0.54)
+rect("Metal1", right - 0.1, reference_top + 0.23, rib_foot, reference_top + 0.49)
+rect("Metal1", rib_foot - 0.08, reference_top, rib_foot + 0.08, nmos_y + 0.28)
+
+# vdd: the Metal4 line onto the ntap bar, XMib's source down to it, and XMst's gate on Metal2
+xmib.strap(0, ntap_y + 0.8, xmib.y)
+rect("Metal4", REFERENCE_VDD_X - 0.3, ntap_y + 0.5, REFERENCE_VDD_X + 0.3, vdd_tracks[0])
+via("Metal2", "Metal4", REFERENCE_VDD_X, vdd_tracks[0], 0.6, 0.6)
+via("Metal1", "Metal4", REFERENCE_VDD_X, ntap_y + 0.5, 0.6, 0.6)
+via("Metal2", "Metal4", REFERENCE_VDD_X, reference_tab_y, 0.6, 0.6)
+x = xmst_x + 0.77
+poly_bar(x - 0.3, nmos_y + 0.405, x + 0.3, nmos_y + 0.765)
+rect("Metal1", x - 0.15, nmos_y + 0.5, x + 0.15, reference_tab_y)
+via("Metal1", "Metal2", x, reference_tab_y, 0.5, 0.5)
+rect("Metal2", REFERENCE_VDD_X - 0.3, reference_tab_y - 0.25, x, reference_tab_y + 0.25)
+
+# nref: XMis's gate across to the Metal3 line down from XRf's top
+x = gate_tab(xmis, 1, nmos_y + XMIS_FINGER + 0.18, reference_tab_y, "Metal2")
+rect("Metal2", rf_middle - 0.25, reference_tab_y - 0.25, x, reference_tab_y + 0.25)
+via("Metal2", "Metal3", rf_middle, reference_tab_y, 0.5, 0.5)
+rect("Metal3", rf_middle - 0.25, reference_tab_y, rf_middle + 0.25, sink_top + 0.6)
+
+# vss: XMis's and XMst's sources up to the ptap bar, and the bar across on Metal2 to the vss column
+xmis.strap(1, nmos_y + XMIS_FINGER, ptap_bar[0] + 0.1)
+rect("Metal1", xmst_x + 0.07, nmos_y + 0.28, xmst_x + 0.23, ptap_bar[0] + 0.1)
+y = sum(ptap_bar) / 2
+via("Metal1", "Metal2", xmin.x + 0.5, y, 0.5, 0.5)
+rect("Metal2", VSS_X, y - 0.3, xmin.x + 0.75, y + 0.3)
 
 # replica: XMrep over XRoff, and the cascoded pmos source beside it
 rep_y = pair_y + 3.0
@@ -341,11 +446,12 @@ rect("Metal3", nref_x - 0.25, nref_y - 0.25, 22.25, nref_y + 0.25)
 top_plate_tab(cr, XR_TAB_X, plate_tab_y)
 rect("Metal3", XR_TAB_X - 0.25, vrep_y, XR_TAB_X + 0.25, plate_tab_y)
 
-# ports, all at the top edge
+# ports at the top edge, iref at the bottom
 label("Metal1", "vreg", 0.0, tab_y)
 label("Metal2", "vdd", VDD_X, HEIGHT - 0.5)
 label("Metal2", "vss", VSS_X, HEIGHT - 0.5)
-label("Metal3", "iref", IREF_X, HEIGHT - 0.3)
+label("Metal3", "refdiode", IREF_X, HEIGHT - 0.3)
 label("Metal3", "vsense", VSENSE_X, HEIGHT - 0.3)
+label("Metal3", "iref", IREF_X, 0.3)
 
 draw.write()
