@@ -27,6 +27,12 @@ Vz junction k dc 0 ac 0
 Vx k vsense dc 0
 Iz 0 junction dc 0 ac 0
 
+* a starting point near the corners' operating points, since every homotopy failed at ss_cold with the
+* regulator extracted and the transient fallback left the rail capacitor's charging current in the supply's
+.nodeset v(vreg)=0.9 v(vsense)=0.9 v(rail)=0.9 v(iref)={vdd-0.25} v(refdiode)=0.38 v(xdut.nref)=0.42
++ v(xdut.inbias_top)=0.52 v(xdut.inbias)=0.25 v(xdut.gate)=0.6 v(xdut.kbias)=0.4 v(xdut.diode_drain)=0.93
++ v(xdut.side)=0.58 v(xdut.tail)=0.3 v(xdut.vshift)=0.7 v(xdut.vrep)=0.71 v(xdut.rmirror)=0.54 v(xdut.rcas)=0.46
+
 .control
 set wr_singlescale
 set wr_vecnames

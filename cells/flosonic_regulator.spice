@@ -1,14 +1,14 @@
 .subckt flosonic_regulator vdd vss iref refdiode vsense vreg
 
-* reference input, held about 0.17 V below vdd so that a source whose output resistance returns to vdd
-* delivers the same current across the supply range; the bias block's diode takes it at refdiode
-* 20 uA in weak inversion for a low gate-source voltage
+* reference input, held 0.23 to 0.27 V below vdd, so that a source whose output resistance returns to
+* vdd delivers the same current across the supply range; the bias block's diode takes it at refdiode
+* 20 uA in weak inversion, for a gate-source voltage below XMib's
 XMin refdiode inbias iref vdd sg13_lv_pmos w=10u l=0.5u ng=1
-* 2 uA, long for a gate-source voltage about 0.1 V above XMin's, and 2 uA over 100 kohm for the rest
+* 2 to 4 uA at a higher density than XMin, and 2 uA over 150 kohm for the rest of the drop
 XMib inbias_top inbias_top vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XRib inbias_top inbias vss rhigh w=0.5u l=36.8u
+XRib inbias_top inbias vss rhigh w=0.5u l=55.2u
 XMis inbias nref vss vss sg13_lv_nmos w=0.96u l=2u ng=1
-* a few hundred nA with the supply on its gate, so that the input conducts before nref exists
+* 0.5 to 2 uA with the supply on its gate, so that the input conducts before nref exists
 XMst inbias_top vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1
 
 * reference filter, 100 kohm and 2.5 pF, about 0.6 MHz

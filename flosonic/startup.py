@@ -25,7 +25,7 @@ BRANCHES = {
     "bias": ("xbias.xmref.nsg13_lv_nmos", "xbias.xmpp.nsg13_lv_pmos", "xbias.xmpr.nsg13_lv_pmos",
              "xbias.xmpc.nsg13_lv_pmos"),
     "regulator_pass": ("xregulator.xmpass.nsg13_lv_pmos",),
-    "regulator_own": tuple(f"xregulator.{name}.nsg13_lv_pmos" for name in ("xmd", "xmf", "xme", "xmrp", "xmrm", "xmcb")),
+    "regulator_own": tuple(f"xregulator.{name}.nsg13_lv_pmos" for name in ("xmd", "xmf", "xme", "xmrp", "xmrm", "xmcb", "xmib")),
 }
 PROBE = "@n.xdut.xopen.{}[ids]"
 
