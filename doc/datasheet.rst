@@ -21,28 +21,30 @@ Block diagram
 
 ::
 
-  vdd ---> regulator -- vreg --> bias, core and cmfb
-              ^ iref (unfiltered)   ^ vsense, strapped to vreg at the core's loads
-  iref 20 uA --> bias -- nbias ------------------> core <---- pgate ---- cmfb
-                  | \--- vcmref ------------------------------------------> ^
-                  |                      xp      xn ---- vcm --------------/
-                  |                       |  SAW  |   resonator, off chip
-                  \--- nbias, vcas --> buffer <---/   (buffer on vdd)
-                                          | rfout
-                                  L-match, off chip --> 50 ohm antenna
+  vdd, iref 20 uA ---> regulator -- vreg --> bias, core and cmfb
+                          | refdiode            ^ vsense, strapped to vreg at the core's loads
+                          v
+                        bias -- nbias -----------------------> core <---- pgate ---- cmfb
+                          | \--- vcmref -----------------------------------------------> ^
+                          |                            xp      xn ---- vcm --------------/
+                          |                             |  SAW  |   resonator, off chip
+                          \--- nbias, vcas ------> buffer <-----/   (buffer on vdd)
+                                                    | rfout
+                                            L-match, off chip --> 50 ohm antenna
 
 A capless regulator holds the rail vreg of the bias block, the core and the
-OTA between 0.81 and 0.93 V, about 0.18 V above vcmref at every corner, and
-only the buffer runs from vdd. The bias block mirrors the 20 uA reference into
-the core's split sources, the
-OTA's tail and the buffer's tail, through an RC filter of 114 kHz because the
-reference returns to the rippled supply. It also gives the common-mode
-reference vcmref, a replica of the pair over its source, and the buffer's
-cascode bias vcas. Three quarters of each PMOS load in the core are biased
-from a fixed replica, and a five-transistor OTA drives the other quarter to
-hold the drains' common mode at vcmref. The buffer is a source-coupled NMOS
-pair with its own tail and cascodes, so the drains' common-mode ripple does
-not reach the antenna.
+OTA between 0.79 and 0.93 V, about 0.18 V above vcmref at every corner, and
+only the buffer runs from vdd. The reference enters through the regulator's
+input, which holds the iref pin 0.23 to 0.27 V below vdd, and reaches the bias
+block's diode at refdiode. The bias block mirrors the 20 uA reference into the
+core's split sources, the OTA's tail and the buffer's tail, through an RC
+filter of 114 kHz because the reference returns to the rippled supply. It also
+gives the common-mode reference vcmref, a replica of the pair over its source,
+and the buffer's cascode bias vcas. Three quarters of each PMOS load in the
+core are biased from a fixed replica, and a five-transistor OTA drives the
+other quarter to hold the drains' common mode at vcmref. The buffer is a
+source-coupled NMOS pair with its own tail and cascodes, so the drains'
+common-mode ripple does not reach the antenna.
 
 Pins
 ----
@@ -65,7 +67,8 @@ Pins
      - Metal2 strap along the left edge, x -71.5 to -68.5 um
    * - iref
      - input
-     - 20 uA reference current, sunk by the macro from a source on vdd
+     - 20 uA reference current, sunk by the macro from a source on vdd, at
+       0.23 to 0.27 V below vdd
      - Metal3, bottom edge at x = -47 um
    * - xp, xn
      - analog
@@ -105,6 +108,11 @@ Operating conditions
      - 20
      -
      - uA
+   * - Voltage across the reference source, vdd - v(iref)
+     - 0.23
+     -
+     - 0.27
+     - V
    * - Supply ripple at 10 MHz, for the spur below
      -
      -
@@ -143,221 +151,221 @@ corner.
      - Bench, figure
    * - Oscillation frequency, steady state
      - 404.585
-     - 407.459
-     - 409.430
+     - 407.458
+     - 409.428
      - MHz
      -
      - ``steady.f_hz``
    * - Position in the resonator band, 0 at fs(T), 1 at fp(T)
      - 0.960
-     - 0.963
-     - 0.966 (ff_cold)
+     - 0.962
+     - 0.965 (ff_cold)
      -
      - 0 to 1
      - ``steady.band``
    * - Zero-phase frequency of the loop, position in the band
-     - 0.970
+     - 0.969
      - 0.974
-     - 0.979 (ff_cold)
+     - 0.978 (ff_cold)
      -
      - 0 to 1
      - ``loop.zp_band``
    * - Loop gain from dc to 40 MHz
-     - -14.71
-     - -14.71
-     - -13.69 (ss_cold)
+     - -14.70
+     - -14.70
+     - -13.67 (ss_cold)
      - dB
      - at most -10
      - ``loop.lf_gain_db``
    * - Loop gain at the zero-phase frequency
-     - 7.22 (ff_cold)
-     - 7.66
-     - 9.08
+     - 7.18 (ff_cold)
+     - 7.62
+     - 9.14
      - dB
      - at least 6
      - ``loop.zp_gain_db``
    * - Pushing of the zero-phase frequency, 1.08 to 1.32 V
-     - 0.17
-     - 0.66
+     - 0.32
+     - 0.49
      - 0.82 (ff_cold)
      - ppm
      - at most 40 (15 stretch)
      - ``loop.pushing_ppm``
    * - Envelope growth within 10 us of a 1 us supply ramp
-     - 3863 (ff_cold)
-     - 6718
-     - 13817
+     - 3454 (ff_cold)
+     - 5061
+     - 11686
      -
      - at least 10
      - ``ramp.growth``
    * - Spur at carrier +-10 MHz, 20 mV peak of 10 MHz on the supply
-     - -66.0
-     - -60.6
-     - -58.2 (ss_hot)
+     - -62.9
+     - -58.8
+     - -56.4 (ss_hot)
      - dBc
      - at most -50
      - ``ripple.spur_dbc``
    * - Common-mode ripple on the drains, same condition
-     - 2.1
-     - 2.5
-     - 3.6
+     - 2.3
+     - 2.6
+     - 3.7
      - mV peak
      -
      - ``ripple.cm_ripple_mv``
    * - Output power into 50 ohm through the L-match
-     - -18.01 (ss_hot)
-     - -17.44
-     - -17.12
+     - -18.21 (ss_hot)
+     - -17.69
+     - -17.28
      - dBm
      - at least -20
      - ``steady.pout_dbm``
    * - Differential swing across xp and xn
-     - 0.40
-     - 0.42
-     - 0.45
+     - 0.39
+     - 0.41
+     - 0.44
      - V peak
      -
      - ``steady.vd_peak_v``
    * - Supply current, oscillating
-     - 1.244
-     - 1.274
-     - 1.295
+     - 1.220
+     - 1.241
+     - 1.257
      - mA
      - at most 1.4 at tt
      - ``steady.idd_ma``
    * - Common-mode loop phase margin
-     - 91.8 (ff_cold)
-     - 101.9
-     - 109.7
+     - 93.9 (ff_cold)
+     - 103.1
+     - 109.1
      - deg
      - at least 45
      - ``cmfb.phase_margin_deg``
    * - Common-mode loop gain at dc
-     - 14.3
-     - 15.9
-     - 17.9
+     - 14.8
+     - 15.5
+     - 17.2
      - dB
      -
      - ``cmfb.dc_gain_db``
    * - Drain offset after a start with a 60 mV gate offset or a 0.5 V kick
-     - 15.7
-     - 15.7
-     - 17.1 (ss_cold)
+     - 16.4
+     - 16.4
+     - 18.0 (ss_hot)
      - mV
      - at most 50
      - ``latch.vd_end_mv``
    * - Load capacitance across xp and xn, model fit
-     - 440
-     - 444
-     - 446 (ss_hot)
+     - 439
+     - 443
+     - 444 (ss_hot)
      - fF
      - 250 to 500
      - ``model.cl_ff``
    * - Regulated rail
-     - 0.805
-     - 0.858
-     - 0.932
+     - 0.790
+     - 0.846
+     - 0.933
      - V
      -
      - ``regulator.vreg_v``
    * - Regulator phase margin, core and common-mode loop as its load
-     - 65.3 (ff_cold)
-     - 70.1
-     - 78.5
+     - 65.9 (ff_cold)
+     - 68.5
+     - 72.6
      - deg
      - at least 45
      - ``regulator.phase_margin_deg``
    * - Regulator loop crossover
-     - 15.8
-     - 23.4
-     - 30.4
+     - 16.1
+     - 23.0
+     - 28.8
      - MHz
      -
      - ``regulator.unity_hz``
    * - Regulator loop gain at dc
-     - 21.1
-     - 28.9
-     - 31.8
+     - 31.1
+     - 34.8
+     - 35.5
      - dB
      -
      - ``regulator.dc_gain_db``
    * - Rail ripple at 3 MHz, share of the supply's
-     - 0.128
-     - 0.128
-     - 0.166 (ss_hot)
+     - 0.089
+     - 0.090
+     - 0.108 (ss_hot)
      -
      - at most 0.5
      - ``regulator.ripple_3mhz``
    * - Rail ripple at 10 MHz
-     - 0.155
-     - 0.179
-     - 0.251 (ss_hot)
+     - 0.166
+     - 0.186
+     - 0.258 (ss_hot)
      -
      - at most 0.5
      - ``regulator.ripple_10mhz``
    * - Rail ripple at 30 MHz
-     - 0.359
-     - 0.403
-     - 0.456 (ss_hot)
+     - 0.402
+     - 0.430
+     - 0.478 (ss_hot)
      -
      - at most 0.5
      - ``regulator.ripple_30mhz``
    * - Pass gate-source ripple at 10 MHz, share of the supply's
-     - 0.021
-     - 0.031
-     - 0.065
+     - 0.027
+     - 0.037
+     - 0.077
      -
      -
      - ``regulator.gate_ripple_10mhz``
    * - Rail change, 1.08 to 1.32 V
-     - 12.8
-     - 14.9
-     - 18.3 (ss_hot)
+     - 5.9
+     - 6.2
+     - 7.2 (ss_hot)
      - mV
-     - at most 10 (missed)
+     - at most 10
      - ``regulator.line_mv``
    * - Rail slope from 1.04 to 1.12 V
-     - 0.063
-     - 0.076
-     - 0.114
+     - 0.023
+     - 0.027
+     - 0.039
      - V/V
      -
      - ``regulator.line_slope``
    * - Time until the rail stays within 5%, from the start of the ramp
-     - 1.42
-     - 1.61
-     - 2.16 (ss_cold)
+     - 1.48
+     - 1.68
+     - 2.31 (ss_cold)
      - us
      - at most 3
      - ``ramp.vreg_settle_us``
    * - Loop gain from dc to 40 MHz, mismatch
-     - -15.07
+     - -15.05
      -
-     - -13.24 (ss_cold)
+     - -13.08 (ss_cold)
      - dB
      - at most -10
      - loop, three sigma
    * - Loop gain at the zero-phase frequency, mismatch
-     - 7.18 (tt)
+     - 6.92 (tt)
      -
-     - 9.55
+     - 9.79
      - dB
      - at least 6
      - loop, three sigma
    * - Pushing, mismatch
-     - 0.00
+     - 0.15
      -
-     - 1.18 (tt)
+     - 1.03 (ss_cold)
      - ppm
      - at most 40
      - loop, three sigma
 
 The supply current limit applies at tt only, and the other corners are given
-for reference. The rail change of 1.08 to 1.32 V is the project's own row
-from the architecture's budget and is not met (see Regulator). The mismatch rows give the lowest and highest of the mean minus
-and plus three sigma at tt and ss_cold. A merged transistor in the extracted
-netlist draws one mismatch sample for all of its fingers, which overstates
-the mismatch of wide devices.
+for reference. The rail change of 1.08 to 1.32 V is the project's own row from
+the architecture's budget. The mismatch rows give the lowest and highest of
+the mean minus and plus three sigma at tt and ss_cold. A merged transistor in
+the extracted netlist draws one mismatch sample for all of its fingers, which
+overstates the mismatch of wide devices.
 
 Each drawn block is also held to rows of its own, simulated with that block
 extracted and the others as schematics (signoff/flosonic_regulator.toml,
@@ -375,27 +383,27 @@ flosonic_top.toml).
      - Limit
      - Configuration, bench
    * - Regulator phase margin at a tenth of the load, 4 pF on the rail
-     - 48.2 (ff_cold)
+     - 48.6 (ff_cold)
      - deg
      - at least 45
      - flosonic_regulator, regulator_load
    * - Regulator's own supply current at full load
-     - 31.9 (tt)
+     - 35.3 (tt)
      - uA
      - at most 40
      - flosonic_regulator, regulator_load
    * - Split-source current change from 1.08 to 1.32 V, on a replica
-     - 1.11 (ss_cold)
+     - 0.24 (ss_cold)
      - %
      - at most 2
      - flosonic_bias, bias
    * - Common-mode loop phase margin, OTA extracted
-     - 93.3 (ff_cold)
+     - 95.4 (ff_cold)
      - deg
      - at least 45
      - flosonic_cmfb, cmfb
    * - Output power from a 0.5 V peak differential drive
-     - -18.17 (ss_hot)
+     - -18.34 (ss_hot)
      - dBm
      - at least -20
      - flosonic_buffer, buffer
@@ -405,7 +413,7 @@ flosonic_top.toml).
      - at most -0.8
      - flosonic_core, core
    * - Common-mode loop phase margin, flosonic_open extracted
-     - 91.8 (ff_cold)
+     - 93.9 (ff_cold)
      - deg
      - at least 45
      - flosonic_open, cmfb
@@ -435,19 +443,19 @@ temp=-40,25,120``, extracted macro).
      - 120 C
      - Unit
    * - tt, 1.2 V
-     - 0.873
-     - 0.858
-     - 0.829
+     - 0.863
+     - 0.846
+     - 0.814
      - V
    * - ss, 1.08 V, wcs passives
-     - 0.932
-     - 0.926
-     - 0.904
+     - 0.933
+     - 0.924
+     - 0.898
      - V
    * - ff, 1.32 V, bcs passives
-     - 0.805
-     - 0.786
-     - 0.752
+     - 0.790
+     - 0.770
+     - 0.733
      - V
 
 .. list-table::
@@ -460,62 +468,60 @@ temp=-40,25,120``, extracted macro).
      - Unit
      - Source
    * - Rail change from 1.08 to 1.32 V (line regulation)
-     - 12.8
-     - 14.9
-     - 18.3 (ss_hot)
+     - 5.9
+     - 6.2
+     - 7.2 (ss_hot)
      - mV
      - regulator bench, ``line_mv``
    * - Rail ripple at 3 MHz, share of the supply's
-     - 0.128
-     - 0.128
-     - 0.166 (ss_hot)
+     - 0.089
+     - 0.090
+     - 0.108 (ss_hot)
      -
      - regulator bench, ``ripple_3mhz``
    * - Rail ripple at 10 MHz
-     - 0.155
-     - 0.179
-     - 0.251 (ss_hot)
+     - 0.166
+     - 0.186
+     - 0.258 (ss_hot)
      -
      - regulator bench, ``ripple_10mhz``
    * - Rail ripple at 30 MHz
-     - 0.359
-     - 0.403
-     - 0.456 (ss_hot)
+     - 0.402
+     - 0.430
+     - 0.478 (ss_hot)
      -
      - regulator bench, ``ripple_30mhz``
    * - Phase margin, core and common-mode loop as the load
-     - 65.3 (ff_cold)
-     - 70.1
-     - 78.5
+     - 65.9 (ff_cold)
+     - 68.5
+     - 72.6
      - deg
      - regulator bench, ``phase_margin_deg``
    * - Phase margin at a tenth of the load, regulator extracted
-     - 48.2 (ff_cold)
-     - 51.2
-     - 59.0
+     - 48.6 (ff_cold)
+     - 51.3
+     - 56.2
      - deg
      - flosonic_regulator, ``light_phase_margin_deg``
    * - Quiescent current, full load
      -
-     - 31.9
+     - 35.3
      -
      - uA
      - flosonic_regulator, tt only
    * - Rail within 5% of its final value, from the start of a 1 us ramp
-     - 1.42
-     - 1.61
-     - 2.16 (ss_cold)
+     - 1.48
+     - 1.68
+     - 2.31 (ss_cold)
      - us
      - ramp bench, ``vreg_settle_us``
 
-The line regulation misses the 10 mV of the architecture's budget. About
-6 mV of it follows the reference current, which the bench's 1 Mohm moves by
-1.2% across the supply range, through the I R share of the replica and of the
-sense level shift, and the rest is the loop's 21 to 32 dB of dc gain. It costs
-about 0.3 ppm of large-signal pushing. Above the three budgeted frequencies the
-rail's share of the ripple peaks at 0.50 to 0.58 near 70 MHz, where the loop no
-longer rejects and the series resistor of the rail capacitor sets the
-impedance.
+The rail moves 5.9 to 7.2 mV across the supply range, inside the 10 mV of the
+architecture's budget. Most of it is the replica's own current, and the
+reference input keeps iref itself within 0.2%. The dc loop gain is 31 to
+36 dB. Above the three budgeted frequencies the rail's share of the ripple
+peaks at 0.50 to 0.60 between 50 and 63 MHz, where the loop no longer rejects
+and the series resistor of the rail capacitor sets the impedance.
 
 .. image:: plots/rail_ripple.png
 
@@ -535,29 +541,29 @@ supply (``make pushing``) beside the zero-phase figure.
      - Large-signal pushing, 7 ps (steady)
      - Large-signal pushing, 3.5 ps (steady)
    * - tt
-     - 0.66 ppm
-     - +0.34 ppm
-     - +0.33 ppm
+     - 0.49 ppm
+     - +0.14 ppm
+     - +0.14 ppm
    * - ss_hot
-     - 0.68 ppm
-     - -0.07 ppm
-     - -0.07 ppm
+     - 0.32 ppm
+     - +0.04 ppm
+     - +0.04 ppm
    * - ss_cold
-     - 0.17 ppm
-     - +0.37 ppm
-     - +0.38 ppm
+     - 0.75 ppm
+     - +0.22 ppm
+     - +0.22 ppm
    * - ff_cold
      - 0.82 ppm
-     - +0.39 ppm
-     - +0.36 ppm
+     - -0.07 ppm
+     - -0.11 ppm
 
 The zero-phase figures come from the loop bench, the large-signal figures
 from ``make pushing`` (steady bench at each end of the supply, extracted
 macro). The large-signal figure is signed, from 1.08 to 1.32 V. Both stay
 under 1 ppm at every corner, because the regulator holds the core's swing and
-references. Of the large-signal figure, 0.2 to 0.9 ppm follows the 1 Mohm
-beside the bench's reference source, which moves iref by 1.2% across the
-range. The mismatch rows give at most 1.2 ppm of zero-phase pushing at three
+references. Of the large-signal figure, 0.03 to 0.14 ppm follows the 1 Mohm
+beside the bench's reference source, which moves iref by 0.2% across the
+range. The mismatch rows give at most 1.03 ppm of zero-phase pushing at three
 sigma.
 
 Start-up
@@ -565,8 +571,8 @@ Start-up
 
 The macro starts from its own noise on every supply ramp, with the reference
 current rising on the same 1 us edge. The rail is within 5% of its final value
-1.4 to 2.2 us after the ramp starts, and the differential envelope grows at
-least 3860 times within 10 us (ramp bench, ``growth``, worst at ff_cold,
+1.5 to 2.3 us after the ramp starts, and the differential envelope grows at
+least 3450 times within 10 us (ramp bench, ``growth``, worst at ff_cold,
 against a limit of 10). ``make startup`` runs the same start for 20 us at each
 corner.
 
@@ -580,34 +586,34 @@ corner.
      - ff_cold
      - Unit
    * - Amplitude at 90% of its final value
-     - 11.9
-     - 12.0
-     - 11.9
-     - 12.8
+     - 12.2
+     - 12.2
+     - 12.1
+     - 13.0
      - us
    * - Frequency within 10 ppm of its final value
+     - 12.8
+     - 12.7
      - 12.5
-     - 12.5
-     - 12.3
-     - 13.6
+     - 13.8
      - us
    * - Start-up supply current, largest 100 ns mean
-     - 1.28
+     - 1.24
+     - 1.22
      - 1.25
-     - 1.27
-     - 1.29
+     - 1.25
      - mA
    * - Supply current after start-up
-     - 1.27
      - 1.24
-     - 1.27
-     - 1.29
+     - 1.22
+     - 1.25
+     - 1.25
      - mA
 
 Times are from the start of the supply ramp. The supply current rises to its
 final value without overshoot, since every current source follows nbias
 through its filter and the regulator's pass follows the error amplifier's
-20 uA tail. The supply must deliver the settled current from about 13 us on.
+20 uA tail. The supply must deliver the settled current from about 14 us on.
 The plot shows the envelope from the ramp bench at ss_hot.
 
 .. image:: plots/startup.png
@@ -622,7 +628,7 @@ G + j w C and by the pair's transconductance, whose phase lead phi comes from
 Chp. C, G and phi are fitted at each corner from AC simulations of the
 extracted macro without the resonator, at seven temperatures from -40 to
 120 C and at 1.08, 1.2 and 1.32 V. The model agrees with the extracted loop
-within 0.18 ppm at every corner, against a limit of 10 ppm.
+within 0.19 ppm at every corner, against a limit of 10 ppm.
 
 .. list-table::
    :header-rows: 1
@@ -634,35 +640,35 @@ within 0.18 ppm at every corner, against a limit of 10 ppm.
      - G (uS)
      - phi (deg)
    * - tt
-     - 0.14
-     - -0.227
-     - 444
-     - 430
-     - 35.9
+     - 0.02
+     - -0.229
+     - 443
+     - 427
+     - 35.3
    * - ss_hot
      - 0.08
-     - -0.219
-     - 446
-     - 438
-     - 31.1
+     - -0.216
+     - 444
+     - 430
+     - 30.6
    * - ss_cold
      - 0.11
-     - -0.219
-     - 440
-     - 392
-     - 36.0
+     - -0.216
+     - 439
+     - 382
+     - 35.7
    * - ff_cold
-     - 0.18
-     - -0.277
-     - 441
-     - 430
-     - 40.3
+     - 0.19
+     - -0.287
+     - 440
+     - 428
+     - 39.5
 
 The figures come from the model bench (``error_ppm``, ``added_slope_ppm_c``,
 ``cl_ff``, ``gl_us``, ``phi_deg``). The added slope is the least-squares slope
 of the model's frequency relative to the resonator's own from -40 to 120 C
 at the corner's supply. ss_hot and ss_cold share one fit, which is why their
-slopes agree. The macro thus adds -0.22 to -0.28 ppm/C to the resonator's
+slopes agree. The macro thus adds -0.22 to -0.29 ppm/C to the resonator's
 -74 ppm/C, 0.4% of the sensor's slope. The plot below comes from
 ``make model-record``, the model from -40 to 120 C at 1.08, 1.2 and 1.32 V at
 each corner, and gives the frequency relative to the resonator's parallel
@@ -683,22 +689,22 @@ extracted macro) give the oscillation beside the model:
      - Model
      - Model's offset from the oscillation
    * - -40 C
-     - 409.42113 MHz
-     - 0.9633
-     - 409.46705 MHz
-     - +112.2 ppm
+     - 409.42022 MHz
+     - 0.9631
+     - 409.46488 MHz
+     - +109.1 ppm
    * - 25 C
-     - 407.45882 MHz
-     - 0.9627
-     - 407.50201 MHz
-     - +106.0 ppm
+     - 407.45807 MHz
+     - 0.9625
+     - 407.49985 MHz
+     - +102.5 ppm
    * - 120 C
-     - 404.58974 MHz
-     - 0.9614
-     - 404.62770 MHz
-     - +93.8 ppm
+     - 404.58930 MHz
+     - 0.9613
+     - 404.62543 MHz
+     - +89.3 ppm
 
-The offset falls by 18.4 ppm from -40 to 120 C, so the oscillation's own
+The offset falls by 19.8 ppm from -40 to 120 C, so the oscillation's own
 slope is 0.12 ppm/C less negative than the model's -0.23 ppm/C at tt: the
 macro adds about -0.11 ppm/C to the resonator's -74 ppm/C, 0.15% of the
 sensor's slope, which a reader calibrated at one temperature sees as a gain
@@ -763,10 +769,12 @@ values are fixed at the typical corner.
 The reference current must be 20 uA. The split sources, the OTA and the
 buffer tail scale with it, and the output power and the loop gain with them.
 The macro filters the reference, so a reference that returns to the rippled
-supply is allowed. The regulator's reference follows the reference current
-too: the 1 Mohm beside the bench's source moves it by 1.2% across the supply
-range, and about 6 mV of the rail with it. A reference source with less
-supply dependence improves the rail's line regulation by as much.
+supply is allowed. The iref pin is held 0.23 to 0.27 V below vdd, so the
+source must deliver its 20 uA with that much across it, and a source whose
+output resistance returns to vdd then delivers the same current at every
+supply. With the bench's 1 Mohm, iref moves by 0.2% from 1.08 to 1.32 V. An
+output resistance that returns to vss is not compensated, and 1 Mohm there
+would move iref by 1.2% and the rail by about 6 mV.
 
 Layout
 ------
@@ -784,10 +792,11 @@ then the core with the OTA to its left and the buffer above it.
      - Matching
    * - flosonic_regulator
      - 149.2 x 201.9
-     - Pass and diode as one row of fingers with the diode at the centre and
-       dummies at the ends, input pair ABBA with dummies, replica on its
-       resistor beside its cascoded source, reference sinks in one row of
-       one orientation, all under the rail capacitor
+     - Pass and diode as one row of fingers with the diode and its cascode
+       at the centre and dummies at the ends, input pair ABBA with dummies,
+       replica on its resistor beside its cascoded source, reference sinks in
+       one row of one orientation, reference input beside the reference
+       filter, all under the rail capacitor
    * - flosonic_core
      - 37.7 x 87.9
      - Pair and split sources interdigitated in common centroid with dummies,
@@ -816,6 +825,9 @@ schematic in LVS.
 Open rows
 ---------
 
-Every row of the specification is met on the extracted macro. The project's
-own line regulation row (at most 10 mV of rail from 1.08 to 1.32 V) reads
-12.8 to 18.3 mV and stays open in signoff/pending.
+Every row of the specification and every row of the project's own is met on
+the extracted macro at the four corners. Three rows are missed at crossings of
+the ranges outside the locked corners (``make crossings``), and stand in
+signoff/pending: 5.88 dB of zero-phase gain at ff, 1.08 V, 120 C with bcs
+passives, and -9.40 dB of loop gain below 40 MHz and 51.1 mV of latch offset
+at ss, 1.08 V, 120 C with bcs passives.

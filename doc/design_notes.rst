@@ -345,10 +345,10 @@ unfiltered reference (XMrs, XMcs) are self-cascoded. The replica then moved
 Line regulation
 ---------------
 
-The architecture budgets 10 mV of rail across the supply range. The
-regulator's own row, ``line_regulation``, is not met, and it stays in
-signoff/pending. Four attempts were recorded, each with ``signoff sim`` of the
-regulator bench (schematic unless named).
+The architecture budgets 10 mV of rail across the supply range, the
+regulator's own row ``line_regulation``. Four designs missed it and the fifth,
+as built, meets it. Each was run with ``signoff sim`` of the regulator bench
+(schematic unless named).
 
 .. list-table::
    :header-rows: 1
@@ -365,24 +365,141 @@ regulator bench (schematic unless named).
      - 20 to 30 mV
      - loop gain of 16 to 28 dB
    * - A third of the other input device's current returned to the diode
-       (XMe, XMf), as built
+       (XMe, XMf)
      - 12.8 to 18.3 mV, whole macro extracted
      - replica, level shift and loop gain in about equal parts
    * - A slow booster OTA from the replica to the gate node
      - 16 to 31 mV, at 36 to 44 dB of dc loop gain
-     - the booster's own mirror follows vdd; light-load margin fell to 42
-       degrees, so it was not kept
+     - the booster's own mirror follows vdd, and the light-load margin fell
+       to 42 degrees, so it was not kept
+   * - Reference input held below vdd, and the pass diode's drain held at the
+       rail (as built)
+     - 5.9 to 7.2 mV, whole macro extracted
+     - the replica's own current, which moves 1.6% across the range
 
-A dc sweep of the macro (schematic, tt) splits the 14.8 mV of the design as
-built into 6.4 mV of replica, 3.3 mV of level shift and 5.2 mV of loop error.
-The reference's 1 Mohm moves iref by 1.2% across the range, and every current
-in the regulator is mirrored from iref, so about 3.3 mV of the replica's and
-2.7 mV of the level shift's share follow the bench's reference and not the
-regulator. A reference independent of iref would need its own self-biased
-current with a start-up circuit. At the architecture's 0.02 ppm/mV of
-swing-driven pushing, the 12.8 to 18.3 mV of rail cost 0.26 to 0.37 ppm, so
-the pushing rows and targets are not limited by it; the large-signal pushing
-of the whole macro is -0.07 to +0.39 ppm (``make pushing``).
+A dc sweep of the third design's macro split the rail's change into three
+parts at each corner, with the bench as it is and without the reference's
+1 Mohm (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rail
+     - Replica
+     - Level shift
+     - Loop
+     - Rail without the 1 Mohm
+   * - tt
+     - 14.8 mV
+     - 6.4 mV
+     - 3.3 mV
+     - 5.2 mV
+     - 8.7 mV
+   * - ss_hot
+     - 18.3 mV
+     - 7.5 mV
+     - 3.7 mV
+     - 7.1 mV
+     - 11.0 mV
+   * - ss_cold
+     - 18.0 mV
+     - 6.6 mV
+     - 3.7 mV
+     - 7.7 mV
+     - 11.5 mV
+   * - ff_cold
+     - 12.8 mV
+     - 5.5 mV
+     - 2.9 mV
+     - 4.3 mV
+     - 7.4 mV
+
+Six to seven millivolts followed iref, which the 1 Mohm moved by 1.2%, through
+the I R share of the replica and of the level shift. The rest was the loop's
+finite gain and the replica's own current. Two changes were made.
+
+The reference now enters through a PMOS common-gate device (XMin) whose gate
+sits a fixed drop below vdd, a PMOS diode's gate-source voltage (XMib) plus
+2 uA over 150 kohm (XRib). The pin is therefore held 0.23 to 0.27 V below vdd,
+the 1 Mohm, which stands for the source's output resistance to vdd, carries a
+constant current, and iref moves by 35 to 50 nA (0.2%) across the range in
+place of 240 nA. The bias block's diode takes the current at refdiode. With
+100 kohm the pin sat only 0.16 to 0.19 V below vdd, which leaves a real source
+little compliance. XMst, with vdd on its gate, carries 0.5 to 2 uA through
+XMib, so the input conducts before nref exists. A reference whose output
+resistance returned to vss would not be helped.
+
+The error amplifier's diode (XMd) now drives the pass gate through a PMOS
+cascode (XMk) whose gate sits one gate-source voltage below the rail (XMkd,
+XMks), so XMd's drain sits at the rail and XMd sees the pass's drain-source
+voltage. The 1:108 ratio then holds as the pass nears the edge of saturation
+at low supply, and the input pair no longer moves to correct it. The loop's
+part fell from 4.2 to 7.7 mV to 0.8 to 2.3 mV, and the dc loop gain rose from
+21 to 32 dB to 31 to 36 dB. At ff_cold and 1.32 V XMk leaves saturation and
+XMd's drain rises 0.13 V above the rail, where the pass is far into
+saturation and its ratio needs no help.
+
+A cascode with its own gate bias in place of the replica's self-cascoded sink
+was tried and made the replica worse (5.7 to 7.1 mV), because the bias diode's
+current followed vdd and left the lower device in its linear region, so the
+self-cascode stays. The replica's own current is what remains, 3.1 to 4.4 mV
+of the rail.
+
+The changes take the 1 Mohm's 0.65 uA out of every current in the macro, about
+3%. On the whole macro extracted the spur at ss_hot moved from -58.2 to
+-56.4 dBc (next note), the output power from -18.0 to -18.2 dBm, the ramp's
+growth at ff_cold from 3860 to 3450, the mismatch zero-phase gain from 7.18
+to 6.92 dB, the mismatch loop gain below 40 MHz from -13.2 to -13.1 dB and
+the latch offset from 17.1 to 18.0 mV. The other rows moved by less than
+0.05 dB or 0.1 ppm.
+
+Supply spur after the line-regulation changes
+---------------------------------------------
+
+The reference input and the diode's cascode cost 1.8 dB of supply spur at
+ss_hot, -58.2 to -56.4 dBc on the whole macro extracted (``signoff run``),
+with the row's limit of -50 dBc. Copies at ss_hot (ripple bench through
+``signoff sim``, schematic) split it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Spur
+   * - Before both changes
+     - -58.35 dBc
+   * - Reference input alone
+     - -57.32 dBc
+   * - Diode's cascode alone
+     - -57.67 dBc
+   * - Both, as built
+     - -56.68 dBc
+   * - Both, with the bench's source raised to 20.65 uA
+     - -57.49 dBc
+
+About 0.8 dB comes from the 3% of current that the 1 Mohm no longer adds, and
+the rest from the ripple paths of the two changes. The rail carries 0.258 of
+the 10 MHz supply ripple at ss_hot against 0.251 before, and the pass
+gate-source 0.077 against 0.065, since the diode's drain now follows the
+rail's ripple as the pass's does. Neither fix was built: the bias block's
+reference diode shares one finger width with its mirror row, so 3% more
+current means redrawing that row, and vcas from a vdd-referenced bias
+(1.4 dB in the earlier note on the spur) needs a second supply in the bias
+block. The -60 dBc target stays missed at ss_hot and tt.
+
+Operating points after the reference input
+------------------------------------------
+
+Once the reference input followed vdd, two decks lost their operating points.
+The regulator's own bench at ss_cold, with the regulator extracted, failed
+gmin and source stepping at full load, and ngspice's transient fallback found
+node voltages within 0.1 mV of the schematic's but left the rail capacitor's
+charging current in the supply current, so the quiescent figure read 25.4 uA
+against 32.7 uA. The model's block deck failed the same way at ss_hot and
+ss_cold, and the model command stopped on it, as it must. Both decks now give
+ngspice a nodeset near the corners' operating points, as the loop bench does,
+and converge directly at every corner.
 
 Gate resistor against light-load phase margin
 ----------------------------------------------
@@ -489,19 +606,25 @@ ss_cold and ss_hot at 1.06 and 1.08 V, at tt and at ff_cold. Devices under
 
 - by design, the inner devices of the self-cascodes (XMrs, XMcs) and the
   cascoded PMOS mirror's lower devices (XMrp, XMrm) in the regulator, which run
-  at low drain voltage under their cascodes;
-- the core's sink cascode XMsfc (-130 mV at ss_hot), whose gate is on vcm;
-- the OTA's input pair and, at ss_hot, its tail (-65 to -100 mV), since
+  at low drain voltage under their cascodes, the start-up device XMst, which
+  runs in its linear region, and the diode's cascode XMk at tt and ff_cold,
+  where the pass is far into saturation;
+- the diode XMd, which sees the pass's drain-source voltage by design (7 to
+  37 mV at the slow corners), and the input's sink XMis at ss_cold and 1.06 V
+  (46 mV);
+- the core's sink cascode XMsfc (-128 mV at ss_hot), whose gate is on vcm;
+- the OTA's input pair and, at ss_hot, its tail (-65 to -96 mV), since
   pgate sits about 0.35 V above ground on the rail;
-- the PMOS loads (-15 mV at ss_hot, +19 mV at ss_cold), the bias block's vcas
+- the PMOS loads (-12 mV at ss_hot, +22 mV at ss_cold), the bias block's vcas
   source XMpc and replica source XMpr;
 - the buffer's tail and pair at the slow corners;
-- the pass at ss_hot at 1.06 V (-7 mV), with 0.75 mS of output conductance
-  against 0.25 to 0.29 mS at tt and ff_cold;
-- the split sources at ss_hot and tt (26 and 47 mV).
+- the pass at ss_hot at 1.06 V (-2 mV), with 0.68 mS of output conductance,
+  and 0.96 mS at ss_cold at 1.06 V, against 0.24 to 0.27 mS at tt and
+  ff_cold;
+- the split sources at ss_hot and tt (23 and 41 mV).
 
 The rows that depend on these devices are met with margin: the common-mode
-loop keeps 14 to 18 dB of dc gain and 93 degrees of phase margin or more, and
+loop keeps 15 to 17 dB of dc gain and 94 degrees of phase margin or more, and
 the low-frequency loop gain is -13.7 dB or lower. The OTA and the sink cascode
 need a topology with less stacked gate-source voltage to reach 50 mV on the
 rail, which was not attempted.
@@ -533,42 +656,42 @@ band) at the steady bench's 7 ps.
      - Tenth of the margin
    * - ``steady.band``
      - 7 ps
-     - 0.9627
-     - 0.9648
-     - 0.0037
+     - 0.9625
+     - 0.9646
+     - 0.0038
    * - ``steady.pout_dbm``
      - 7 ps
-     - -17.437
-     - -17.434
-     - 0.26
+     - -17.690
+     - -17.689
+     - 0.23
    * - ``steady.idd_ma``
      - 7 ps
-     - 1.2743
-     - 1.2747
-     - 0.013
+     - 1.2412
+     - 1.2418
+     - 0.016
    * - ``ramp.growth``
      - 40 ps
-     - 6718
-     - 15971
+     - 5061
+     - 12426
      - a factor of 1.9
    * - ``ramp.vreg_settle_us``
      - 40 ps
-     - 1.612
-     - 1.611
-     - 0.14
+     - 1.679
+     - 1.679
+     - 0.13
    * - ``ripple.spur_dbc``
      - 40 ps
-     - -60.56
-     - -60.62
-     - 1.06
+     - -58.78
+     - -58.90
+     - 0.88
 
 Every change but the growth's is under a tenth of its margin. The growth is
 a ratio of amplitudes, so its margin is taken in decades, and halving the
-step moved it by a factor of 2.4 against a tenth of 2.8 decades (a factor of
-1.9), mostly through the noise-seeded reference window (18 uV at 40 ps, 9 uV
-at 20 ps), while the final envelope moved by 18%. The growth stays hundreds of
-times over its limit at both steps. In the previous design the same run moved
-it by a factor of 1.5.
+step moved it by a factor of 2.5 against a tenth of 2.7 decades (a factor of
+1.9), mostly through the noise-seeded reference window (17 uV at 40 ps, 9 uV
+at 20 ps), while the final envelope moved by 22%. The growth stays hundreds of
+times over its limit at both steps. In the design before the regulator the
+same run moved it by a factor of 1.5.
 
 Large-signal pushing
 --------------------
@@ -589,40 +712,41 @@ specification's figure, is beside it from the design's ``signoff run``.
      - Zero-phase pushing
      - Before the regulator, 7 ps
    * - tt
-     - 407.45877 MHz
-     - +0.34 ppm
-     - +0.33 ppm
-     - -0.23 ppm
-     - 0.66 ppm
+     - 407.45804 MHz
+     - +0.14 ppm
+     - +0.14 ppm
+     - +0.04 ppm
+     - 0.49 ppm
      - -7.87 ppm
    * - ss_hot
-     - 404.58515 MHz
-     - -0.07 ppm
-     - -0.07 ppm
-     - -0.27 ppm
-     - 0.68 ppm
+     - 404.58466 MHz
+     - +0.04 ppm
+     - +0.04 ppm
+     - +0.01 ppm
+     - 0.32 ppm
      - -6.50 ppm
    * - ss_cold
-     - 409.41535 MHz
-     - +0.37 ppm
-     - +0.38 ppm
-     - -0.24 ppm
-     - 0.17 ppm
+     - 409.41461 MHz
+     - +0.22 ppm
+     - +0.22 ppm
+     - +0.09 ppm
+     - 0.75 ppm
      - -9.96 ppm
    * - ff_cold
-     - 409.42936 MHz
-     - +0.39 ppm
-     - +0.36 ppm
-     - -0.47 ppm
+     - 409.42830 MHz
+     - -0.07 ppm
+     - -0.11 ppm
+     - -0.21 ppm
      - 0.82 ppm
      - -7.02 ppm
 
-The oscillation that a reader sees now moves by -0.07 to +0.39 ppm from 1.08
+The oscillation that a reader sees now moves by -0.07 to +0.22 ppm from 1.08
 to 1.32 V, against -6.5 to -10 ppm before the regulator, so the target of
-3 ppm is met at every corner. The differential swing still rises by about 2%
-across the range (0.418 to 0.427 V peak at tt), against 14% before. The
-reference's 1 Mohm accounts for 0.2 to 0.9 ppm. Halving the step moved the
-figure by at most 0.03 ppm.
+3 ppm is met at every corner. The differential swing still rises by about 1%
+across the range (0.413 to 0.417 V peak at tt), against 14% before. The
+reference's 1 Mohm accounts for 0.03 to 0.14 ppm, down from 0.2 to 0.9 ppm
+before the reference input held iref constant. Halving the step moved the
+figure by at most 0.04 ppm.
 
 Start-up
 --------
@@ -643,37 +767,38 @@ current as its largest 100 ns mean. Times are from the start of the ramp.
      - Largest supply current
      - Final supply current
    * - tt
-     - 11.88 us
-     - 12.50 us
-     - 1.275 mA
-     - 1.270 mA
-   * - ss_hot
-     - 12.01 us
-     - 12.51 us
-     - 1.248 mA
+     - 12.20 us
+     - 12.80 us
      - 1.242 mA
+     - 1.237 mA
+   * - ss_hot
+     - 12.24 us
+     - 12.72 us
+     - 1.224 mA
+     - 1.217 mA
    * - ss_cold
-     - 11.93 us
-     - 12.31 us
-     - 1.271 mA
-     - 1.269 mA
+     - 12.08 us
+     - 12.45 us
+     - 1.252 mA
+     - 1.250 mA
    * - ff_cold
-     - 12.84 us
-     - 13.61 us
-     - 1.292 mA
-     - 1.289 mA
+     - 13.03 us
+     - 13.79 us
+     - 1.251 mA
+     - 1.247 mA
 
 Before the regulator, with a dc reference in the ramp bench, the amplitude
 reached 90% at 9.7 to 11.9 us and the frequency settled at 10.3 to 12.4 us,
 and the current peaked at 1.50 to 1.77 mA. The reference on the supply's edge
-holds every current source behind nbias's filter, so the start is 0.6 to
-2.2 us later, and the supply current now rises to its final value without
-overshoot. The same run on the schematic, with each branch's current from its
-devices, reads at tt a final 0.759 mA through the pass, which feeds the
-split sources (0.631 mA), the fixed-load sink (0.039 mA), the OTA
-(0.056 mA) and the bias block (0.050 mA), 0.459 mA in the buffer and
-0.028 mA in the regulator's own PMOS branches, and no branch peaks more than
-1% above its final current at any corner.
+holds every current source behind nbias's filter, so the amplitude reaches
+90% later, at 12.1 to 13.0 us, and the supply current now rises to its final
+value without overshoot. The same run on the schematic, with each branch's current from its
+devices, reads at tt a final 0.738 mA through the pass, which feeds the
+split sources (0.612 mA), the fixed-load sink (0.038 mA), the OTA
+(0.055 mA) and the bias block (0.048 mA), 0.445 mA in the buffer and
+0.030 mA in the regulator's own PMOS branches. No branch peaks more than
+1% above its final current at any corner, except the OTA at ss_hot, 2.1%
+above at 9.8 us.
 
 Supply spur at other ripple frequencies
 ---------------------------------------
@@ -689,25 +814,27 @@ Supply spur at other ripple frequencies
      - Common-mode ripple on the drains
      - Before the regulator
    * - 3 MHz
-     - -60.3 dBc
-     - 2.4 mV
+     - -57.5 dBc
+     - 1.5 mV
      - -67.1 dBc, 6.2 mV
    * - 10 MHz (``signoff run``)
-     - -58.2 dBc
-     - 3.6 mV
+     - -56.4 dBc
+     - 3.7 mV
      - -57.2 dBc, 7.8 mV
    * - 30 MHz
-     - -58.3 dBc
-     - 8.3 mV
+     - -57.6 dBc
+     - 8.7 mV
      - -51.3 dBc, 17.4 mV
 
 The regulator halves the drains' common-mode ripple at every frequency, and
-the 30 MHz spur improves by 7 dB. The 3 MHz spur is 6.8 dB worse than before,
-with less common-mode ripple, because the buffer's tail and pair sit under
-their saturation voltages at ss_hot (see the note on the spur above). The
-target of -60 dBc is met at 3 MHz and missed by 1.7 to 1.8 dB at 10 and
-30 MHz, with the attempts in that note. The specification holds the spur at
-10 MHz alone, with 8.2 dB of margin.
+the 30 MHz spur improves by 6 dB. The 3 MHz spur is 9.6 dB worse than before,
+with a quarter of the common-mode ripple, because the buffer's tail and pair
+sit under their saturation voltages at ss_hot (see the note on the spur's
+headroom above). Before the reference input and the diode's cascode the same
+runs read -60.3 and -58.3 dBc at 3 and 30 MHz. The target of -60 dBc is
+missed at all three frequencies at ss_hot, by 2.4 to 3.6 dB, with the
+attempts in the notes on the spur above. The specification holds the spur at
+10 MHz alone, and it keeps 6.4 dB of margin.
 
 Crossings
 ---------
@@ -731,91 +858,94 @@ benches/crossings.toml, on the whole macro extracted
      - Rail ripple at 30 MHz
      - Output power, dBm
    * - ff, 1.08 V, 120 C, bcs
-     - -12.6
-     - 5.93 (missed)
-     - 0.974
-     - 2.3
-     - 108
-     - 32.2
-     - 70
-     - 0.39
-     - -18.4
-   * - ss, 1.32 V, -40 C, wcs
-     - -13.6
-     - 9.22
+     - -11.9
+     - 5.88 (missed)
      - 0.973
-     - 0.2
-     - 95
-     - 17.6
-     - 69
-     - 0.37
-     - -16.9
-   * - ss, 1.08 V, -40 C, bcs
-     - -14.2
-     - 7.44
-     - 0.980
-     - 1.0
-     - 112
-     - 22.4
-     - 71
-     - 0.38
-     - -17.5
-   * - ss, 1.08 V, 120 C, bcs
-     - -9.94 (missed)
-     - 6.39
-     - 0.974
-     - 3.4
-     - 125
-     - 47.1
-     - 74
-     - 0.38
-     - -18.7
-   * - ff, 1.32 V, -40 C, wcs
-     - -13.4
-     - 8.87
-     - 0.972
      - 0.3
-     - 81
-     - 17.9
-     - 66
-     - 0.37
-     - -16.9
-   * - ff, 1.32 V, 120 C, wcs
-     - -14.3
-     - 7.42
-     - 0.969
-     - 0.7
-     - 96
-     - 14.2
+     - 110
+     - 35.9
      - 70
      - 0.42
+     - -18.7
+   * - ss, 1.32 V, -40 C, wcs
+     - -13.6
+     - 9.19
+     - 0.973
+     - 0.7
+     - 96
+     - 17.6
+     - 66
+     - 0.40
+     - -17.2
+   * - ss, 1.08 V, -40 C, bcs
+     - -14.1
+     - 7.50
+     - 0.980
+     - 0.5
+     - 110
+     - 23.9
+     - 67
+     - 0.42
      - -17.7
+   * - ss, 1.08 V, 120 C, bcs
+     - -9.40 (missed)
+     - 6.38
+     - 0.974
+     - 0.9
+     - 127
+     - 51.1 (missed)
+     - 71
+     - 0.40
+     - -19.0
+   * - ff, 1.32 V, -40 C, wcs
+     - -13.5
+     - 8.82
+     - 0.972
+     - 0.8
+     - 83
+     - 17.7
+     - 66
+     - 0.41
+     - -17.2
+   * - ff, 1.32 V, 120 C, wcs
+     - -14.3
+     - 7.31
+     - 0.968
+     - 0.5
+     - 97
+     - 14.9
+     - 71
+     - 0.45
+     - -18.0
 
-Two binding rows are missed at crossings that no locked corner reaches, and
-both stand in signoff/pending. At ff, 1.08 V, 120 C and bcs passives the
-zero-phase gain reads 5.93 dB, against 6.43 dB before the regulator: the
-rail is 0.74 V there, and the loads, with 0.19 V across them at 120 C, lose
+Three binding rows are missed at crossings that no locked corner reaches, and
+all three stand in signoff/pending. At ff, 1.08 V, 120 C and bcs passives the
+zero-phase gain reads 5.88 dB, against 6.43 dB before the regulator: the
+rail is 0.73 V there, and the loads, with 0.19 V across them at 120 C, lose
 output resistance. At ss, 1.08 V, 120 C and bcs passives the low-frequency
-loop gain reads -9.94 dB and the latch offset 47 mV, the case that R20 mended
-by raising vcmref's resistor: at bcs the replica's 24 kohm falls to 21.6 kohm
-and the split sources keep little margin over their knee. Two attempts on the
-schematic at those crossings (``signoff sim`` of copies) read, against
-5.71 dB and -8.33 dB for the design as built on the schematic: vcmref's and
+loop gain reads -9.40 dB and the latch offset 51.1 mV, the case that R20
+mended by raising vcmref's resistor: at bcs the replica's 24 kohm falls to
+21.6 kohm and the split sources keep little margin over their knee. Before
+the reference input held iref constant, the same crossing read -9.94 dB and
+47 mV, since the 1 Mohm then added 0.7 uA to iref at 1.08 V and raised vcmref
+by about 6 mV. Two attempts on the schematic at those crossings
+(``signoff sim`` of copies, before the reference input) read, against
+5.71 dB and -8.33 dB for the design then built on the schematic: vcmref's and
 the regulator's replica resistors 6% longer, 5.61 dB and -10.35 dB; the
 rail's level shift 10% larger, 5.93 dB and -9.02 dB. Either raises the rail
 at ss_hot by 14 to 23 mV, where the pass already sits at its saturation
 voltage and the 30 MHz rail ripple rises to 0.46 to 0.47 of the supply's, so
-neither was kept. The line regulation row is missed at every crossing
-(12.6 to 18.1 mV), as at the corners.
+neither was kept. The line regulation row is met at every crossing (4.6 to
+8.6 mV).
 
 Frequency against temperature
 -----------------------------
 
 ``make temperature-record`` runs the model record at the four corners and
 settled steady runs at -40, 25 and 120 C at tt on the whole macro extracted
-(build/temperature_record/table.md). The oscillation reads 409.42113,
-407.45882 and 404.58974 MHz (band 0.9633, 0.9627 and 0.9614), and the model
-at 1.2 V sits +112.2, +106.0 and +93.8 ppm above it. The offset spans
-18.4 ppm over the range, against 7.4 ppm before the regulator, where the
+(build/temperature_record/table.md). The oscillation reads 409.42022,
+407.45807 and 404.58930 MHz (band 0.9631, 0.9625 and 0.9613), and the model
+at 1.2 V sits +109.1, +102.5 and +89.3 ppm above it. The offset spans
+19.8 ppm over the range, against 7.4 ppm before the regulator, where the
 design review had measured band 0.95856, 0.95808 and 0.95719. The datasheet
 gives the table beside the model.

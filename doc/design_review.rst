@@ -260,7 +260,8 @@ regulator's plan by a reviewer who had only the specification and the plan.
        1.2% through the reference's 1 Mohm.
      - none for the rows; the main figure of a sensor
      - The regulator holds the rail of the bias, the core and the OTA, so the
-       swing no longer follows vdd.
+       swing no longer follows vdd, and its reference input holds iref's pin a
+       fixed drop below vdd, so the 1 Mohm's share falls to 0.03 to 0.14 ppm.
      - ``make pushing``, with a run without the 1 Mohm (design notes)
    * - R27
      - The model gives the zero-phase frequency, and the oscillation sits about
@@ -295,7 +296,7 @@ regulator's plan by a reviewer who had only the specification and the plan.
        amplifier's input pair pulls, so the gate follows vdd up to the gate's
        pole. The loop is compensated by the 34 pF on the rail with a series
        resistor, not by a capacitor on the gate. The gate-source ripple is 1 to
-       12% of the supply's from 3 to 30 MHz.
+       14% of the supply's from 3 to 30 MHz.
      - regulator bench (``regulator.gate_ripple_*``, the three rail ripple
        rows) at every corner, and the ripple bench
    * - R31
@@ -304,9 +305,9 @@ regulator's plan by a reviewer who had only the specification and the plan.
      - blocks the ripple budget at ss_hot
      - The rail tracks a replica of the pair, which falls with temperature,
        and the pass is wide (936 um). The rail is 0.90 V at ss_hot and 0.93 V
-       at ss_cold. At ss_hot and 1.06 V the pass is 7 mV under its saturation
-       voltage with 0.75 mS of output conductance, and the loop, whose
-       crossover is 16 to 30 MHz, carries the rejection at 10 MHz.
+       at ss_cold. At ss_hot and 1.06 V the pass is 2 mV under its saturation
+       voltage with 0.68 mS of output conductance, and the loop, whose
+       crossover is 16 to 29 MHz, carries the rejection at 10 MHz.
      - ``make saturation`` (the pass's conductance at 1.06 and 1.08 V), the
        regulator bench's ``line_slope`` from 1.04 to 1.12 V
    * - R32
@@ -328,11 +329,12 @@ regulator's plan by a reviewer who had only the specification and the plan.
      - can block startup
      - Every bench that ramps the supply raises iref on the same edge. The
        regulator takes its reference from the unfiltered diode through its own
-       0.6 MHz filter, and the rail is within 5% by 1.4 to 2.2 us. The
-       reference still follows iref's 1.2% through its I R share (line
-       regulation, design notes).
-     - ``rail_startup`` (ramp bench, ``vreg_settle_us``) at every corner,
-       ``startup``
+       0.6 MHz filter, and the rail is within 5% by 1.5 to 2.3 us. The
+       reference input holds the pin 0.23 to 0.27 V below vdd, so the 1 Mohm
+       beside the source carries a constant current and iref moves by 0.2%
+       across the supply range in place of 1.2%.
+     - ``rail_startup`` (ramp bench, ``vreg_settle_us``) and
+       ``line_regulation`` (regulator bench) at every corner, ``startup``
    * - R34
      - A tenth of the load cannot be made by lowering iref when the reference
        follows it.

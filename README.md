@@ -19,21 +19,22 @@ Sensor Powered by Vibration Energy Harvesting", Section IV.A.
 ## Block diagram
 
 ```
-  vdd ---> regulator -- vreg, 0.81 to 0.93 V --> bias, core and cmfb
-              ^ iref (unfiltered)   ^ vsense, strapped to vreg at the core's loads
-  iref 20 uA --> bias -- nbias ------------------> core <---- pgate ---- cmfb
-                  | \--- vcmref ------------------------------------------> ^
-                  |                      xp      xn ---- vcm --------------/
-                  |                       |  SAW  |   resonator, off chip
-                  \--- nbias, vcas --> buffer <---/   (buffer on vdd)
-                                          | rfout
-                                  L-match, off chip --> 50 ohm antenna
+  vdd, iref 20 uA ---> regulator -- vreg, 0.79 to 0.93 V --> bias, core and cmfb
+                          | refdiode            ^ vsense, strapped to vreg at the core's loads
+                          v
+                        bias -- nbias -----------------------> core <---- pgate ---- cmfb
+                          | \--- vcmref -----------------------------------------------> ^
+                          |                            xp      xn ---- vcm --------------/
+                          |                             |  SAW  |   resonator, off chip
+                          \--- nbias, vcas ------> buffer <-----/   (buffer on vdd)
+                                                    | rfout
+                                            L-match, off chip --> 50 ohm antenna
 ```
 
 | Cell | Contents | Ports |
 |---|---|---|
-| flosonic_regulator | PMOS pass mirrored 1:108 from the error amplifier's diode, input pair comparing the rail (level-shifted by 4 uA over 59 kohm) with a replica of the pair over its source headroom, cascoded replica source, 0.6 MHz reference filter, 34 pF of cap_cmim on the rail in series with 260 ohm | vdd vss iref vsense vreg |
-| flosonic_bias | Reference diode with an rhigh ripple filter to nbias, PMOS reference, pair replica over 24 kohm for vcmref, cascode bias with a second filter | vdd vss iref nbias vcmref vcas |
+| flosonic_regulator | Reference input holding iref 0.25 V below vdd, PMOS pass mirrored 1:108 from the error amplifier's diode, whose drain a cascode holds at the rail, input pair comparing the rail (level-shifted by 4 uA over 59 kohm) with a replica of the pair over its source headroom, cascoded replica source, 0.6 MHz reference filter, 34 pF of cap_cmim on the rail in series with 260 ohm | vdd vss iref refdiode vsense vreg |
+| flosonic_bias | Reference diode on refdiode with an rhigh ripple filter to nbias, PMOS reference, pair replica over 24 kohm for vcmref, cascode bias with a second filter | vdd vss iref nbias vcmref vcas |
 | flosonic_core | Cross-coupled pair M1 and M2 at 300 uA each, split sources, Chp of 1.8 pF, loads split into a fixed part and a part on pgate, cascoded fixed-load bias with 2 pF, 2.5 kohm rppd sense resistors, CL trim capacitor | vdd vss xp xn ga gb nbias pgate vcm |
 | flosonic_cmfb | Five-transistor OTA at 60 uA comparing vcm with vcmref, Miller-compensated onto vcm | vdd vss vcm vcmref nbias pgate |
 | flosonic_buffer | Source-coupled NMOS pair with its own tail and cascodes, one cascode drain on rfout | vdd vss xp xn nbias vcas rfout |
@@ -57,35 +58,35 @@ is the worst case's distance from the limit.
 
 | Row | Limit | tt | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|---|
-| Steady oscillation inside the band, tt | 0 to 1 | 0.963 | 0.963 | tt | 0.037 | met |
-| Steady oscillation inside the band | 0 to 1 | 0.963 | 0.966 | ff_cold | 0.034 | met |
+| Steady oscillation inside the band, tt | 0 to 1 | 0.962 | 0.962 | tt | 0.038 | met |
+| Steady oscillation inside the band | 0 to 1 | 0.962 | 0.965 | ff_cold | 0.035 | met |
 | Loop gain from dc to 40 MHz | at most -10 dB | -14.7 dB | -13.7 dB | ss_cold | 3.7 dB | met |
-| Loop gain at the zero-phase frequency | at least 6 dB | 7.66 dB | 7.22 dB | ff_cold | 1.22 dB | met |
-| Zero-phase frequency in the band | 0 to 1 | 0.974 | 0.979 | ff_cold | 0.021 | met |
-| Pushing, 1.08 to 1.32 V | at most 40 ppm | 0.66 ppm | 0.82 ppm | ff_cold | 39.2 ppm | met, and the 15 ppm stretch row |
-| Envelope growth within 10 us of a supply ramp | at least 10x | 6700x | 3860x | ff_cold | a factor of 386 | met |
-| Spur at carrier +-10 MHz, 20 mV ripple at 10 MHz | at most -50 dBc | -60.6 dBc | -58.2 dBc | ss_hot | 8.2 dB | met |
-| Output power into 50 ohm | at least -20 dBm | -17.4 dBm | -18.0 dBm | ss_hot | 2.0 dB | met |
-| Supply current, tt only | at most 1.4 mA | 1.27 mA | 1.27 mA | tt | 0.13 mA | met |
-| CMFB phase margin | at least 45 deg | 102 deg | 92 deg | ff_cold | 47 deg | met |
-| Regulator phase margin, core and common-mode loop as its load | at least 45 deg | 70 deg | 65 deg | ff_cold | 20 deg | met |
-| Loop gain dc to 40 MHz, mismatch | at most -10 dB | -14.2 dB | -13.2 dB | ss_cold | 3.2 dB | met |
-| Zero-phase gain, mismatch | at least 6 dB | 7.18 dB | 7.18 dB | tt | 1.18 dB | met |
-| Pushing, mismatch | at most 40 ppm | 1.18 ppm | 1.18 ppm | tt | 38.8 ppm | met |
-| Model against the zero-phase frequency | at most 10 ppm | 0.14 ppm | 0.18 ppm | ff_cold | 9.8 ppm | met |
-| Drain offset after a latch attempt (own row) | at most 50 mV | 15.7 mV | 17.1 mV | ss_cold | 32.9 mV | met |
-| Load capacitance across xp and xn, model fit (own row) | 250 to 500 fF | 444 fF | 446 fF | ss_hot | 54 fF | met |
-| Rail ripple at 3 MHz, share of the supply's (own row) | at most 0.5 | 0.13 | 0.17 | ss_hot | 0.33 | met |
-| Rail ripple at 10 MHz (own row) | at most 0.5 | 0.18 | 0.25 | ss_hot | 0.25 | met |
-| Rail ripple at 30 MHz (own row) | at most 0.5 | 0.40 | 0.46 | ss_hot | 0.04 | met |
-| Rail within 5% after the start of the ramp (own row) | at most 3 us | 1.61 us | 2.16 us | ss_cold | 0.84 us | met |
-| Rail change, 1.08 to 1.32 V (own row) | at most 10 mV | 14.9 mV | 18.3 mV | ss_hot | -8.3 mV | missed, pending |
+| Loop gain at the zero-phase frequency | at least 6 dB | 7.62 dB | 7.18 dB | ff_cold | 1.18 dB | met |
+| Zero-phase frequency in the band | 0 to 1 | 0.974 | 0.978 | ff_cold | 0.022 | met |
+| Pushing, 1.08 to 1.32 V | at most 40 ppm | 0.49 ppm | 0.82 ppm | ff_cold | 39.2 ppm | met, and the 15 ppm stretch row |
+| Envelope growth within 10 us of a supply ramp | at least 10x | 5060x | 3450x | ff_cold | a factor of 345 | met |
+| Spur at carrier +-10 MHz, 20 mV ripple at 10 MHz | at most -50 dBc | -58.8 dBc | -56.4 dBc | ss_hot | 6.4 dB | met |
+| Output power into 50 ohm | at least -20 dBm | -17.7 dBm | -18.2 dBm | ss_hot | 1.8 dB | met |
+| Supply current, tt only | at most 1.4 mA | 1.24 mA | 1.24 mA | tt | 0.16 mA | met |
+| CMFB phase margin | at least 45 deg | 103 deg | 94 deg | ff_cold | 49 deg | met |
+| Regulator phase margin, core and common-mode loop as its load | at least 45 deg | 68 deg | 66 deg | ff_cold | 21 deg | met |
+| Loop gain dc to 40 MHz, mismatch | at most -10 dB | -14.3 dB | -13.1 dB | ss_cold | 3.1 dB | met |
+| Zero-phase gain, mismatch | at least 6 dB | 6.92 dB | 6.92 dB | tt | 0.92 dB | met |
+| Pushing, mismatch | at most 40 ppm | 0.89 ppm | 1.03 ppm | ss_cold | 39.0 ppm | met |
+| Model against the zero-phase frequency | at most 10 ppm | 0.02 ppm | 0.19 ppm | ff_cold | 9.8 ppm | met |
+| Drain offset after a latch attempt (own row) | at most 50 mV | 16.4 mV | 18.0 mV | ss_hot | 32.0 mV | met |
+| Load capacitance across xp and xn, model fit (own row) | 250 to 500 fF | 443 fF | 444 fF | ss_hot | 56 fF | met |
+| Rail ripple at 3 MHz, share of the supply's (own row) | at most 0.5 | 0.09 | 0.11 | ss_hot | 0.39 | met |
+| Rail ripple at 10 MHz (own row) | at most 0.5 | 0.19 | 0.26 | ss_hot | 0.24 | met |
+| Rail ripple at 30 MHz (own row) | at most 0.5 | 0.43 | 0.48 | ss_hot | 0.02 | met |
+| Rail within 5% after the start of the ramp (own row) | at most 3 us | 1.68 us | 2.31 us | ss_cold | 0.69 us | met |
+| Rail change, 1.08 to 1.32 V (own row) | at most 10 mV | 6.2 mV | 7.2 mV | ss_hot | 2.8 mV | met |
 
 A user of the macro reads, from the steady bench at each corner: the settled
-oscillation at 407.459 MHz at tt, 404.585 MHz at ss_hot (120 C), 409.415 MHz
-at ss_cold and 409.430 MHz at ff_cold (-40 C), with 0.42, 0.45, 0.41 and
-0.40 V peak of differential swing and 1.27, 1.24, 1.28 and 1.29 mA from the
-supply. The rail sits at 0.858, 0.904, 0.932 and 0.805 V (regulator bench).
+oscillation at 407.458 MHz at tt, 404.585 MHz at ss_hot (120 C), 409.415 MHz
+at ss_cold and 409.428 MHz at ff_cold (-40 C), with 0.41, 0.44, 0.41 and
+0.39 V peak of differential swing and 1.24, 1.22, 1.26 and 1.25 mA from the
+supply. The rail sits at 0.846, 0.898, 0.933 and 0.790 V (regulator bench).
 
 The rows marked own are the project's. The latch bench ramps the supply and
 the reference with a 60 mV gate offset of either sign, which offsets the
@@ -95,10 +96,10 @@ capacitance is the C of the model's fit at the corner, inside the 0.25 to
 0.5 pF of the architecture's budget. The rail rows hold the regulator to the
 architecture's budget: at most half of the supply's ripple on the rail at 3, 10
 and 30 MHz, the rail within 5% by 3 us, and 10 mV across the supply range. The
-last is not met (12.8 to 18.3 mV) and stands in signoff/pending. About 6 mV of
-it follows the reference's 1 Mohm, through the replica's I R share, and four
-attempts are recorded in the design notes. It costs about 0.3 ppm of
-large-signal pushing.
+line regulation was missed by four designs (12.8 to 18.3 mV at best), and the
+attempts are recorded in the design notes. It is met since the reference
+input holds iref below vdd and the diode's drain is held at the rail, at a
+cost of 1.8 dB of spur at ss_hot.
 
 Each drawn cell also has a configuration of its own (kind analog), which holds
 it to zero DRC errors, an LVS match and its own rows, simulated with that cell
@@ -106,13 +107,13 @@ extracted and the rest as schematics. Every one ends with SIGNOFF PASS.
 
 | Configuration | Row | Limit | Worst | Where |
 |---|---|---|---|---|
-| flosonic_regulator | Phase margin at a tenth of the load, current-sink load and 4 pF on the rail | at least 45 deg | 48.2 deg | ff_cold |
-| flosonic_regulator | Regulator's own supply current at full load, tt | at most 40 uA | 31.9 uA | tt |
-| flosonic_bias | Split-source current change from 1.08 to 1.32 V, on a replica | at most 2% | 1.11% | ss_cold |
-| flosonic_cmfb | CMFB phase margin with the OTA extracted | at least 45 deg | 93.3 deg | ff_cold |
-| flosonic_buffer | Output power from a 0.5 V peak differential drive | at least -20 dBm | -18.2 dBm | ss_hot |
+| flosonic_regulator | Phase margin at a tenth of the load, current-sink load and 4 pF on the rail | at least 45 deg | 48.6 deg | ff_cold |
+| flosonic_regulator | Regulator's own supply current at full load, tt | at most 40 uA | 35.3 uA | tt |
+| flosonic_bias | Split-source current change from 1.08 to 1.32 V, on a replica | at most 2% | 0.24% | ss_cold |
+| flosonic_cmfb | CMFB phase margin with the OTA extracted | at least 45 deg | 95.4 deg | ff_cold |
+| flosonic_buffer | Output power from a 0.5 V peak differential drive | at least -20 dBm | -18.3 dBm | ss_hot |
 | flosonic_core | Core's conductance across xp and xn in the band | at most -0.8 mS | -1.42 mS | ff_cold |
-| flosonic_open | CMFB phase margin, broken at pgate_ota and pgate | at least 45 deg | 91.8 deg | ff_cold |
+| flosonic_open | CMFB phase margin, broken at pgate_ota and pgate | at least 45 deg | 93.9 deg | ff_cold |
 | flosonic_top | Macro's conductance across xp and xn in the band (cell flosonic) | at most -0.8 mS | -1.42 mS | ff_cold |
 
 At least 0.8 mS is twice the conductance of the resonator's 2.5 kohm at the
@@ -148,12 +149,12 @@ misses, layouts and the seven configurations of the drawn cells) about two
 minutes. A steady run of the whole macro takes 2 to 3 minutes on one core and
 a ramp run about 4.
 
-Every locked row is met at the four corners and three sigma. `signoff/pending`
-holds three rows of the project's own: the regulator's line regulation, and
-two rows missed at crossings of the ranges that no locked corner reaches
-(`make crossings`): 5.93 dB of zero-phase gain at ff, 1.08 V, 120 C with bcs
-passives, and -9.94 dB of loop gain below 40 MHz at ss, 1.08 V, 120 C with bcs
-passives. Three tests of the resonator part are kept as known
+Every locked row is met at the four corners and three sigma, and so is every
+row of the project's own. `signoff/pending` holds three rows missed at
+crossings of the ranges that no locked corner reaches (`make crossings`):
+5.88 dB of zero-phase gain at ff, 1.08 V, 120 C with bcs passives, and
+-9.40 dB of loop gain below 40 MHz and 51.1 mV of latch offset at ss, 1.08 V,
+120 C with bcs passives. Three tests of the resonator part are kept as known
 misses (`xfail`). They compare the resonator's zero-phase crossings with the
 lossless resonances tabled in the Resonator section of the Flosonic
 architecture, from which the crossings sit 3.05 ppm inside, and a second test
@@ -162,23 +163,25 @@ that allows for that shift passes.
 The records too long for CI ran once on the final design, on the whole macro
 extracted, and are in the design notes with the runs before the regulator.
 The oscillation that a reader of the temperature sees moves by -0.07 to
-+0.39 ppm from 1.08 to 1.32 V (`make pushing`), against -6.5 to -10 ppm
-before, of which 0.2 to 0.9 ppm follows the reference's 1 Mohm. The spur at
-ss_hot reads -60.3, -58.2 and -58.3 dBc for 3, 10 and 30 MHz of ripple
++0.22 ppm from 1.08 to 1.32 V (`make pushing`), against -6.5 to -10 ppm
+before, of which 0.03 to 0.14 ppm follows the reference's 1 Mohm. The spur at
+ss_hot reads -57.5, -56.4 and -57.6 dBc for 3, 10 and 30 MHz of ripple
 (`make ripple-frequencies` and `signoff run`), against -67.1, -57.2 and
--51.3 dBc before. The amplitude reaches 90% 11.9 to 12.8 us after the start of
-the ramp and the frequency settles within 10 ppm by 12.3 to 13.6 us
-(`make startup`), with the supply current rising to its final 1.24 to
-1.29 mA without overshoot, against a peak of 1.77 mA before. The oscillation
-at tt sits 94 to 112 ppm below the model's zero-phase frequency from 120 to
+-51.3 dBc before. The amplitude reaches 90% 12.1 to 13.0 us after the start of
+the ramp and the frequency settles within 10 ppm by 12.5 to 13.8 us
+(`make startup`), with the supply current rising to its final 1.22 to
+1.25 mA without overshoot, against a peak of 1.77 mA before. The oscillation
+at tt sits 89 to 109 ppm below the model's zero-phase frequency from 120 to
 -40 C (`make temperature-record`).
 
 Against the targets set for the regulator: the large-signal pushing of 3 ppm
-or less at every corner is met (0.39 ppm at most), pushing_mismatch of 3 ppm
-or less is met (1.18 ppm), a zero-phase gain of 7 dB or more is met
-(7.22 dB at ff_cold), the supply current stays under 1.4 mA at tt (1.27 mA),
-and a spur of -60 dBc or less is met at 3 MHz at ss_hot and missed at 10 and
-30 MHz (-58.2 and -58.3 dBc), with the attempts in the design notes.
+or less at every corner is met (0.22 ppm at most), pushing_mismatch of 3 ppm
+or less is met (1.03 ppm), a zero-phase gain of 7 dB or more is met
+(7.18 dB at ff_cold), and the supply current stays under 1.4 mA at tt
+(1.24 mA). A spur of -60 dBc or less is missed at tt (-58.8 dBc) and at
+ss_hot at 3, 10 and 30 MHz (-57.5, -56.4 and -57.6 dBc). The reference input
+and the diode's cascode that met the line regulation cost 1.8 dB of it at
+ss_hot, and the attempts are in the design notes.
 
 ## Getting started
 
@@ -259,9 +262,17 @@ therefore sits about 0.18 V above vcmref at every corner, tracks the pair's
 gate-source voltage and falls with temperature (0.93 V at ss_cold, 0.90 V at
 ss_hot). The replica's PMOS source is cascoded and its sinks self-cascoded,
 and the reference comes from the unfiltered reference diode through its own
-0.6 MHz filter, so the rail is up within 2.2 us of the start of a ramp. A third
-of the other input device's current is returned to the diode, which raises the
-loop's dc gain to 21 to 32 dB. The regulator draws 32 uA of its own at tt, and
+0.6 MHz filter, so the rail is up within 2.3 us of the start of a ramp. A third
+of the other input device's current is returned to the diode, and the diode
+drives the pass gate through a PMOS cascode whose gate sits one gate-source
+voltage below the rail. The diode's drain therefore sits at the rail, the
+1:108 ratio holds as the pass nears the edge of saturation at low supply, and
+the loop's dc gain is 31 to 36 dB. The reference enters through the
+regulator's input, a PMOS common-gate device whose gate sits a fixed drop
+below vdd, so the iref pin stays 0.23 to 0.27 V below vdd and a source whose
+output resistance returns to vdd delivers the same current at every supply.
+The bias block's diode takes the current at refdiode. The rail moves 5.9 to
+7.2 mV from 1.08 to 1.32 V. The regulator draws 35 uA of its own at tt, and
 at start-up the pass can carry at most 108 times the 20 uA tail, about 2.2 mA.
 
 The buffer is a source-coupled pair with its own tail and cascodes, so the
@@ -292,10 +303,11 @@ rows of interdigitated fingers in common centroid with dummy fingers. Chp, Cl
 and Cpf are MIM capacitors stacked over the devices. The loads and the sense
 resistors are mirrored about the cell's axis, and xp and xn run as a symmetric
 pair of Metal3 columns. The regulator's pass and its diode are one row of
-fingers with the diode at the centre and dummies at the ends, the input pair
-is in common centroid (ABBA) with dummies, the replica sits on its resistor
-beside its cascoded source, and the reference's sinks are one row at one
-orientation, all under the five pieces of the rail capacitor. The bias block's
+fingers with the diode and its cascode at the centre and dummies at the ends,
+the input pair is in common centroid (ABBA) with dummies, the replica sits on
+its resistor beside its cascoded source, the reference's sinks are one row at
+one orientation, and the reference input sits beside the reference filter, all
+under the five pieces of the rail capacitor. The bias block's
 mirror and its references lie in one row at one orientation under its filter
 capacitor, the OTA's input pair and mirror are in common centroid, and the
 buffer's pair and cascodes are mirror halves about the axis of xp and xn.
