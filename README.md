@@ -140,14 +140,13 @@ that Cl is 55 fF. tests/faults/core_layout_drain_typo.patch is a typo in the
 core's layout script that puts two fingers of M2 on xp, and LVS catches it.
 
 The last `.ci/run` on a clean clone (of the commit before this README's run
-times, with an empty HOME) exited 0 in 15.5 minutes on eight cores with
-nothing else running. Every configuration of a drawn cell ends with SIGNOFF
-PASS, and flosonic ends with SIGNOFF OPEN, the line regulation row being its
-only open item. Of the run, the macro's rows took 7.4 minutes and its three
-planted circuit faults 6.6, and the rest (set-up, 271 unit tests with 3 known
-misses, layouts and the seven configurations of the drawn cells) about two
-minutes. A steady run of the whole macro takes 2 to 3 minutes on one core and
-a ramp run about 4.
+times, with an empty HOME) exited 0 in 21.1 minutes on eight cores with
+nothing else running, and every configuration ends with SIGNOFF PASS. Of the
+run, the macro's rows took 10.7 minutes and its three planted circuit faults
+7.9, and the rest (set-up, 271 unit tests with 3 known misses, layouts and
+the seven configurations of the drawn cells) about two and a half minutes. A
+steady run of the whole macro takes 2 to 3 minutes on one core and a ramp run
+about 4.
 
 Every locked row is met at the four corners and three sigma, and so is every
 row of the project's own. `signoff/pending` holds three rows missed at
