@@ -375,7 +375,8 @@ as built, meets it. Each was run with ``signoff sim`` of the regulator bench
    * - Reference input held below vdd, and the pass diode's drain held at the
        rail (as built)
      - 5.9 to 7.2 mV, whole macro extracted
-     - the replica's own current, which moves 1.6% across the range
+     - the replica's own current, which moves about 1.6% across the range
+       at ss_cold
 
 A dc sweep of the third design's macro split the rail's change into three
 parts at each corner, with the bench as it is and without the reference's
@@ -415,7 +416,7 @@ parts at each corner, with the bench as it is and without the reference's
      - 4.3 mV
      - 7.4 mV
 
-Six to seven millivolts followed iref, which the 1 Mohm moved by 1.2%, through
+Five to seven millivolts followed iref, which the 1 Mohm moved by 1.2%, through
 the I R share of the replica and of the level shift. The rest was the loop's
 finite gain and the replica's own current. Two changes were made.
 
@@ -435,7 +436,7 @@ cascode (XMk) whose gate sits one gate-source voltage below the rail (XMkd,
 XMks), so XMd's drain sits at the rail and XMd sees the pass's drain-source
 voltage. The 1:108 ratio then holds as the pass nears the edge of saturation
 at low supply, and the input pair no longer moves to correct it. The loop's
-part fell from 4.2 to 7.7 mV to 0.8 to 2.3 mV, and the dc loop gain rose from
+part fell from 4.3 to 7.7 mV to 0.8 to 2.3 mV, and the dc loop gain rose from
 21 to 32 dB to 31 to 36 dB. At ff_cold and 1.32 V XMk leaves saturation and
 XMd's drain rises 0.13 V above the rail, where the pass is far into
 saturation and its ratio needs no help.
