@@ -70,6 +70,14 @@ wrdata regulator_i.txt ix_re ix_im iy_re iy_im
 dc vsup 1.08 1.32 0.24
 let line_mv = 1000*abs(v(vreg)[1]-v(vreg)[0])
 echo "line_mv = $&line_mv"
+
+* the source's voltage across it at both ends, and the change of its current through Rref
+let iref_drop_low_v = v(vdd)[0]-v(iref)[0]
+let iref_drop_high_v = v(vdd)[1]-v(iref)[1]
+let iref_change_pct = 100*(iref_drop_high_v-iref_drop_low_v)/(20e-6*1e6+iref_drop_low_v)
+echo "iref_drop_low_v = $&iref_drop_low_v"
+echo "iref_drop_high_v = $&iref_drop_high_v"
+echo "iref_change_pct = $&iref_change_pct"
 dc vsup 1.04 1.12 0.08
 let line_slope = (v(vreg)[1]-v(vreg)[0])/0.08
 echo "line_slope = $&line_slope"

@@ -1,6 +1,6 @@
 .subckt flosonic_regulator vdd vss iref refdiode vsense vreg
 
-* reference input, held 0.23 to 0.27 V below vdd, so that a source whose output resistance returns to
+* reference input, held 0.23 to 0.32 V below vdd, so that a source whose output resistance returns to
 * vdd delivers the same current across the supply range; the bias block's diode takes it at refdiode
 * 20 uA in weak inversion, for a gate-source voltage below XMib's
 XMin refdiode inbias iref vdd sg13_lv_pmos w=10u l=0.5u ng=1
@@ -25,8 +25,8 @@ XMb side vshift tail vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * pass, a 1:108 mirror of the diode, so its gate follows vdd above the loop's bandwidth
 * l=0.26u for output resistance, wide since it has 0.15 V across it at ss_cold
-* the diode's drain is held at the rail by XMk, so that it sees the pass's drain-source voltage and the
-* mirror ratio stays put as the supply moves; the loop then corrects no pass conductance
+* XMk, the diode's copy, holds the diode's drain at the rail, so that the diode sees the pass's drain-source
+* voltage and the 1:108 ratio holds as the supply moves, and the input pair need not correct for it
 XMd diode_drain gate vdd vdd sg13_lv_pmos w=8.7u l=0.26u ng=1
 XMk gate kbias diode_drain vdd sg13_lv_pmos w=8.7u l=0.26u ng=1
 * XMk's gate one gate-source voltage below the rail, 2 uA at XMk's density

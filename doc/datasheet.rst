@@ -35,7 +35,7 @@ Block diagram
 A capless regulator holds the rail vreg of the bias block, the core and the
 OTA between 0.79 and 0.93 V, about 0.18 V above vcmref at every corner, and
 only the buffer runs from vdd. The reference enters through the regulator's
-input, which holds the iref pin 0.23 to 0.27 V below vdd, and reaches the bias
+input, which holds the iref pin 0.23 to 0.32 V below vdd, and reaches the bias
 block's diode at refdiode. The bias block mirrors the 20 uA reference into the
 core's split sources, the OTA's tail and the buffer's tail, through an RC
 filter of 114 kHz because the reference returns to the rippled supply. It also
@@ -68,7 +68,7 @@ Pins
    * - iref
      - input
      - 20 uA reference current, sunk by the macro from a source on vdd, at
-       0.23 to 0.27 V below vdd
+       0.23 to 0.32 V below vdd
      - Metal3, bottom edge at x = -47 um
    * - xp, xn
      - analog
@@ -111,7 +111,7 @@ Operating conditions
    * - Voltage across the reference source, vdd - v(iref)
      - 0.23
      -
-     - 0.27
+     - 0.32
      - V
    * - Supply ripple at 10 MHz, for the spur below
      -
@@ -769,10 +769,12 @@ values are fixed at the typical corner.
 The reference current must be 20 uA. The split sources, the OTA and the
 buffer tail scale with it, and the output power and the loop gain with them.
 The macro filters the reference, so a reference that returns to the rippled
-supply is allowed. The iref pin is held 0.23 to 0.27 V below vdd, so the
+supply is allowed. The iref pin is held 0.23 to 0.32 V below vdd, so the
 source must deliver its 20 uA with that much across it, and a source whose
 output resistance returns to vdd then delivers the same current at every
-supply. With the bench's 1 Mohm, iref moves by 0.2% from 1.08 to 1.32 V. An
+supply. With the bench's 1 Mohm, iref moves by 0.17 to 0.24% from 1.08 to
+1.32 V (regulator bench, ``iref_drop_low_v``, ``iref_drop_high_v`` and
+``iref_change_pct``). An
 output resistance that returns to vss is not compensated, and 1 Mohm there
 would move iref by 1.2% and the rail by about 6 mV.
 

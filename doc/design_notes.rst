@@ -421,31 +421,34 @@ the I R share of the replica and of the level shift. The rest was the loop's
 finite gain and the replica's own current. Two changes were made.
 
 The reference now enters through a PMOS common-gate device (XMin) whose gate
-sits a fixed drop below vdd, a PMOS diode's gate-source voltage (XMib) plus
-2 uA over 150 kohm (XRib). The pin is therefore held 0.23 to 0.27 V below vdd,
+sits a fixed drop below vdd, a PMOS diode's gate-source voltage (XMib) plus 2
+uA over 150 kohm (XRib). The pin is therefore held 0.23 to 0.32 V below vdd,
 the 1 Mohm, which stands for the source's output resistance to vdd, carries a
-constant current, and iref moves by 35 to 50 nA (0.2%) across the range in
-place of 240 nA. The bias block's diode takes the current at refdiode. With
-100 kohm the pin sat only 0.16 to 0.19 V below vdd, which leaves a real source
-little compliance. XMst, with vdd on its gate, carries 0.5 to 2 uA through
-XMib, so the input conducts before nref exists. A reference whose output
-resistance returned to vss would not be helped.
+nearly constant current, and iref moves by 0.17 to 0.24% across the range in
+place of 1.2% (regulator bench, ``iref_drop_low_v``, ``iref_drop_high_v`` and
+``iref_change_pct``, whole macro extracted). The bias block's diode takes the
+current at refdiode. With 100 kohm the pin sat only 0.16 to 0.19 V below vdd
+at the corners' supplies (schematic), which leaves a real source little
+compliance. XMst, with vdd on its gate, carries 0.5 to 2 uA through XMib
+(schematic), so the input conducts before nref exists. A reference whose
+output resistance returned to vss would not be helped.
 
 The error amplifier's diode (XMd) now drives the pass gate through a PMOS
 cascode (XMk) whose gate sits one gate-source voltage below the rail (XMkd,
 XMks), so XMd's drain sits at the rail and XMd sees the pass's drain-source
 voltage. The 1:108 ratio then holds as the pass nears the edge of saturation
 at low supply, and the input pair no longer moves to correct it. The loop's
-part fell from 4.3 to 7.7 mV to 0.8 to 2.3 mV, and the dc loop gain rose from
-21 to 32 dB to 31 to 36 dB. At ff_cold and 1.32 V XMk leaves saturation and
-XMd's drain rises 0.13 V above the rail, where the pass is far into
-saturation and its ratio needs no help.
+part fell from 4.3 to 7.7 mV to 0.8 to 2.3 mV (schematic), and the regulator
+bench's dc loop gain rose from 21 to 32 dB to 31 to 36 dB (extracted). At
+ff_cold and 1.32 V XMk leaves saturation and XMd's drain rises 0.13 V above
+the rail (schematic), where the pass is far into saturation and its ratio
+needs no help.
 
 A cascode with its own gate bias in place of the replica's self-cascoded sink
 was tried and made the replica worse (5.7 to 7.1 mV), because the bias diode's
 current followed vdd and left the lower device in its linear region, so the
 self-cascode stays. The replica's own current is what remains, 3.1 to 4.4 mV
-of the rail.
+(schematic) of the rail.
 
 The changes take the 1 Mohm's 0.65 uA out of every current in the macro, about
 3%. On the whole macro extracted the spur at ss_hot moved from -58.2 to

@@ -330,11 +330,12 @@ regulator's plan by a reviewer who had only the specification and the plan.
      - Every bench that ramps the supply raises iref on the same edge. The
        regulator takes its reference from the unfiltered diode through its own
        0.6 MHz filter, and the rail is within 5% by 1.5 to 2.3 us. The
-       reference input holds the pin 0.23 to 0.27 V below vdd, so the 1 Mohm
-       beside the source carries a constant current and iref moves by 0.2%
-       across the supply range in place of 1.2%.
+       reference input holds the pin 0.23 to 0.32 V below vdd, so the 1 Mohm
+       beside the source carries a nearly constant current and iref moves by
+       0.17 to 0.24% across the supply range in place of 1.2%.
      - ``rail_startup`` (ramp bench, ``vreg_settle_us``) and
-       ``line_regulation`` (regulator bench) at every corner, ``startup``
+       ``line_regulation`` and ``iref_change_pct`` (regulator bench) at every
+       corner, ``startup``
    * - R34
      - A tenth of the load cannot be made by lowering iref when the reference
        follows it.

@@ -33,7 +33,7 @@ Sensor Powered by Vibration Energy Harvesting", Section IV.A.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| flosonic_regulator | Reference input holding iref 0.25 V below vdd, PMOS pass mirrored 1:108 from the error amplifier's diode, whose drain a cascode holds at the rail, input pair comparing the rail (level-shifted by 4 uA over 59 kohm) with a replica of the pair over its source headroom, cascoded replica source, 0.6 MHz reference filter, 34 pF of cap_cmim on the rail in series with 260 ohm | vdd vss iref refdiode vsense vreg |
+| flosonic_regulator | Reference input holding iref 0.23 to 0.32 V below vdd, PMOS pass mirrored 1:108 from the error amplifier's diode, whose drain a cascode holds at the rail, input pair comparing the rail (level-shifted by 4 uA over 59 kohm) with a replica of the pair over its source headroom, cascoded replica source, 0.6 MHz reference filter, 34 pF of cap_cmim on the rail in series with 260 ohm | vdd vss iref refdiode vsense vreg |
 | flosonic_bias | Reference diode on refdiode with an rhigh ripple filter to nbias, PMOS reference, pair replica over 24 kohm for vcmref, cascode bias with a second filter | vdd vss iref nbias vcmref vcas |
 | flosonic_core | Cross-coupled pair M1 and M2 at 300 uA each, split sources, Chp of 1.8 pF, loads split into a fixed part and a part on pgate, cascoded fixed-load bias with 2 pF, 2.5 kohm rppd sense resistors, CL trim capacitor | vdd vss xp xn ga gb nbias pgate vcm |
 | flosonic_cmfb | Five-transistor OTA at 60 uA comparing vcm with vcmref, Miller-compensated onto vcm | vdd vss vcm vcmref nbias pgate |
@@ -254,25 +254,26 @@ diode that the error amplifier's input pair pulls, so the pass gate follows vdd
 up to the gate's pole and little supply ripple appears across the pass's gate
 and source. The loop is compensated by the 34 pF on the rail, whose 260 ohm of
 series rppd puts a zero near 20 MHz for margin at a tenth of the load, and it
-crosses over at 16 to 30 MHz, so it rejects the 3 and 10 MHz ripple itself. The
+crosses over at 16 to 29 MHz, so it rejects the 3 and 10 MHz ripple itself. The
 input pair compares the rail, shifted down by 4 uA over 59 kohm, with a replica
 of the pair over its source headroom, built as vcmref is built. The rail
 therefore sits about 0.18 V above vcmref at every corner, tracks the pair's
 gate-source voltage and falls with temperature (0.93 V at ss_cold, 0.90 V at
-ss_hot). The replica's PMOS source is cascoded and its sinks self-cascoded,
-and the reference comes from the unfiltered reference diode through its own
-0.6 MHz filter, so the rail is up within 2.3 us of the start of a ramp. A third
-of the other input device's current is returned to the diode, and the diode
-drives the pass gate through a PMOS cascode whose gate sits one gate-source
-voltage below the rail. The diode's drain therefore sits at the rail, the
-1:108 ratio holds as the pass nears the edge of saturation at low supply, and
-the loop's dc gain is 31 to 36 dB. The reference enters through the
-regulator's input, a PMOS common-gate device whose gate sits a fixed drop
-below vdd, so the iref pin stays 0.23 to 0.27 V below vdd and a source whose
-output resistance returns to vdd delivers the same current at every supply.
-The bias block's diode takes the current at refdiode. The rail moves 5.9 to
-7.2 mV from 1.08 to 1.32 V. The regulator draws 35 uA of its own at tt, and
-at start-up the pass can carry at most 108 times the 20 uA tail, about 2.2 mA.
+ss_hot). The replica's PMOS source is cascoded and its sinks self-cascoded, and
+the reference comes from the unfiltered reference diode through its own 0.6 MHz
+filter, so the rail is up within 2.3 us of the start of a ramp. A third of the
+other input device's current is returned to the diode, and the diode drives the
+pass gate through a PMOS cascode whose gate sits one gate-source voltage below
+the rail. The diode's drain therefore sits at the rail, the 1:108 ratio holds as
+the pass nears the edge of saturation at low supply, and the loop's dc gain is
+31 to 36 dB (regulator bench, extracted). The reference enters through the
+regulator's input, a PMOS common-gate device whose gate sits a fixed drop below
+vdd, so the iref pin stays 0.23 to 0.32 V below vdd and a source whose output
+resistance returns to vdd delivers the same current at every supply. The bias
+block's diode takes the current at refdiode. The rail moves 5.9 to 7.2 mV from
+1.08 to 1.32 V (regulator bench, extracted). The regulator draws 35 uA of its
+own at tt (flosonic_regulator, extracted), and at start-up the pass can carry at
+most 108 times the 20 uA tail, about 2.2 mA.
 
 The buffer is a source-coupled pair with its own tail and cascodes, so the
 drains' common-mode ripple does not reach the output as a single-ended device
