@@ -140,11 +140,12 @@ that Cl is 55 fF. tests/faults/core_layout_drain_typo.patch is a typo in the
 core's layout script that puts two fingers of M2 on xp, and LVS catches it.
 
 The last `.ci/run` on a clean clone (of the commit before this README's run
-times, with an empty HOME) exited 0 in 21.1 minutes on eight cores with
+times, with an empty HOME) exited 0 in 17.1 minutes on eight cores with
 nothing else running, and every configuration ends with SIGNOFF PASS. Of the
-run, the macro's rows took 10.7 minutes and its three planted circuit faults
-7.9, and the rest (set-up, 271 unit tests with 3 known misses, layouts and
-the seven configurations of the drawn cells) about two and a half minutes. A
+run, the macro's rows took 8.5 minutes and its three planted circuit faults
+7.0, and the rest (set-up, 271 unit tests with 3 known misses, layouts and
+the seven configurations of the drawn cells) about one and a half minutes.
+Two earlier clean-clone runs of this design took 20.1 and 21.1 minutes. A
 steady run of the whole macro takes 2 to 3 minutes on one core and a ramp run
 about 4.
 
