@@ -115,7 +115,7 @@ pushing: all layout extracted $(HALF)/halfstep.toml $(PUSH)/no_rref.toml
 	cat $(PUSH)/table.txt
 
 # the shortest bench of each block once at each crossing of the supply, temperature, process and passive ranges, on two cores
-CROSSINGS = ff_hot_low_supply ss_cold_high_supply ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSSINGS = ff_hot_low_supply ff_hot_mid_supply ff_hot_high_supply ss_cold_high_supply ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSS = build/crossings/run
 crossings: all layout extracted
 	rm -rf $(CROSS)
