@@ -10,8 +10,10 @@ XM2 xn gb sb vss sg13_lv_nmos w=144u l=0.13u ng=24
 XMs1 sa nbias vss vss sg13_lv_nmos w=144u l=2u ng=24
 XMs2 sb nbias vss vss sg13_lv_nmos w=144u l=2u ng=24
 
-* high-pass coupling, 1.8 pF keeps the low-frequency loop gain near Chp/(C0+CL), -13 dB
-XChp sa sb cap_cmim w=34.5u l=34.5u
+* high-pass coupling, 2.15 pF keeps the low-frequency loop gain near Chp/(C0+CL), -12 dB
+* any smaller and it degenerates the pair at the carrier, which cost the zero-phase gain its 6 dB at
+* ff, 120 C and bcs passives
+XChp sa sb cap_cmim w=36.5u l=39.1u
 
 * loads, six fixed fingers and three on the cmfb, l=0.5u for output resistance
 * against supply ripple, 19 um fingers for the rail's 0.18 V of headroom; longer ones break the

@@ -7,7 +7,7 @@ LOAD_FINGER, LOAD_L, LOAD_FIXED, LOAD_CONTROLLED = 19.0, 0.5, 6, 3
 SINK_FINGER, SINK_L, SINK_FINGERS = 6.0, 2.0, 3
 CASCODE_L = 0.5
 SENSE_W, SENSE_L = 1.0, 9.4
-CHP_SIDE = 34.5
+CHP_WIDTH, CHP_LENGTH = 36.5, 39.1
 CL_WIDTH, CL_LENGTH = 8.2, 4.4
 CL_SLOT = 10.0
 CPF_SIDE = 36.5
@@ -67,13 +67,15 @@ for number, pattern in enumerate(SOURCE_ROWS):
 
 array_top = len(SOURCE_ROWS) * row_pitch
 
-# Chp, with sb on the bottom plate and sa on the top plate through a tab above the array, left of Cl
-chp = mim(CHP_SIDE, -CHP_SIDE / 2, 0.9)
+# Chp, with sb on the bottom plate and sa on the top plate through a tab above it, left of Cl
+# the tab is level with the pair, so sa crosses the xp column on Metal4
+chp = mim(CHP_WIDTH, -CHP_WIDTH / 2, 0.9, CHP_LENGTH)
 for number in range(len(SOURCE_ROWS)):
     bottom_plate_tab(chp, SB_X, number * row_pitch + 6.0)
 SA_TAB_X, sa_tab_y = -13.0, chp.top + 2.0
 top_plate_tab(chp, SA_TAB_X, sa_tab_y)
-rect("Metal3", SA_TAB_X, sa_tab_y - 0.3, SA_X + 0.3, sa_tab_y + 0.3)
+rect("Metal4", SA_TAB_X, sa_tab_y - 0.3, SA_X + 0.3, sa_tab_y + 0.3)
+via("Metal3", "Metal4", SA_X, sa_tab_y, 0.5, 0.5)
 
 # the sa, sb and nbias columns of Metal3 through the array
 rect("Metal3", SA_X - 0.3, 3.0, SA_X + 0.3, sa_tab_y)
