@@ -73,14 +73,14 @@ Pins
    * - xp, xn
      - analog
      - Resonator terminals, drains of the cross-coupled pair
-     - Metal4, left and right edges at y = 89.9 um, mirror images
+     - Metal4, left and right edges at y = 94.5 um, mirror images
    * - rfout
      - output
      - Buffer output, to the L-match whose shunt inductor returns to vdd
      - Metal3, top edge at x = -8 um
 
 Coordinates are from the macro's origin on the core's axis, with the macro
-from x = -74.6 to 74.6 um and y = -338.9 to 132 um.
+from x = -74.6 to 74.6 um and y = -338.9 to 136.6 um.
 
 Operating conditions
 --------------------
@@ -150,64 +150,64 @@ corner.
      - Limit
      - Bench, figure
    * - Oscillation frequency, steady state
-     - 404.585
-     - 407.458
-     - 409.428
+     - 404.579
+     - 407.451
+     - 409.419
      - MHz
      -
      - ``steady.f_hz``
    * - Position in the resonator band, 0 at fs(T), 1 at fp(T)
-     - 0.960
-     - 0.962
-     - 0.965 (ff_cold)
+     - 0.958
+     - 0.961
+     - 0.963 (ff_cold)
      -
      - 0 to 1
      - ``steady.band``
    * - Zero-phase frequency of the loop, position in the band
-     - 0.969
-     - 0.974
-     - 0.978 (ff_cold)
+     - 0.966
+     - 0.970
+     - 0.974 (ff_cold)
      -
      - 0 to 1
      - ``loop.zp_band``
    * - Loop gain from dc to 40 MHz
-     - -14.70
-     - -14.70
-     - -13.67 (ss_cold)
+     - -14.05
+     - -13.30
+     - -12.27 (ss_cold)
      - dB
      - at most -10
      - ``loop.lf_gain_db``
    * - Loop gain at the zero-phase frequency
-     - 7.18 (ff_cold)
-     - 7.62
-     - 9.14
+     - 8.07 (ff_cold)
+     - 8.32
+     - 9.88
      - dB
      - at least 6
      - ``loop.zp_gain_db``
    * - Pushing of the zero-phase frequency, 1.08 to 1.32 V
-     - 0.32
-     - 0.49
-     - 0.82 (ff_cold)
+     - 0.16
+     - 0.35
+     - 0.67 (ff_cold)
      - ppm
      - at most 40 (15 stretch)
      - ``loop.pushing_ppm``
    * - Envelope growth within 10 us of a 1 us supply ramp
-     - 3454 (ff_cold)
-     - 5061
-     - 11686
+     - 12220 (tt)
+     - 12220
+     - 20835
      -
      - at least 10
      - ``ramp.growth``
    * - Spur at carrier +-10 MHz, 20 mV peak of 10 MHz on the supply
-     - -62.9
-     - -58.8
-     - -56.4 (ss_hot)
+     - -63.0
+     - -58.9
+     - -56.3 (ss_hot)
      - dBc
      - at most -50
      - ``ripple.spur_dbc``
    * - Common-mode ripple on the drains, same condition
-     - 2.3
-     - 2.6
+     - 2.4
+     - 2.7
      - 3.7
      - mV peak
      -
@@ -221,22 +221,22 @@ corner.
      - ``steady.pout_dbm``
    * - Differential swing across xp and xn
      - 0.39
-     - 0.41
-     - 0.44
+     - 0.42
+     - 0.45
      - V peak
      -
      - ``steady.vd_peak_v``
    * - Supply current, oscillating
-     - 1.220
-     - 1.241
-     - 1.257
+     - 1.221
+     - 1.242
+     - 1.258
      - mA
      - at most 1.4 at tt
      - ``steady.idd_ma``
    * - Common-mode loop phase margin
-     - 93.9 (ff_cold)
-     - 103.1
-     - 109.1
+     - 93.8 (ff_cold)
+     - 103.0
+     - 109.0
      - deg
      - at least 45
      - ``cmfb.phase_margin_deg``
@@ -255,7 +255,7 @@ corner.
      - at most 50
      - ``latch.vd_end_mv``
    * - Load capacitance across xp and xn, model fit
-     - 439
+     - 440
      - 443
      - 444 (ss_hot)
      - fF
@@ -339,23 +339,23 @@ corner.
      - at most 3
      - ``ramp.vreg_settle_us``
    * - Loop gain from dc to 40 MHz, mismatch
-     - -15.05
+     - -13.37
      -
-     - -13.08 (ss_cold)
+     - -12.22 (ss_cold)
      - dB
      - at most -10
      - loop, three sigma
    * - Loop gain at the zero-phase frequency, mismatch
-     - 6.92 (tt)
+     - 7.83 (tt)
      -
-     - 9.79
+     - 10.23
      - dB
      - at least 6
      - loop, three sigma
    * - Pushing, mismatch
-     - 0.15
+     - -0.07
      -
-     - 1.03 (ss_cold)
+     - 0.98 (ss_cold)
      - ppm
      - at most 40
      - loop, three sigma
@@ -408,17 +408,17 @@ flosonic_top.toml).
      - at least -20
      - flosonic_buffer, buffer
    * - Core's conductance across xp and xn in the band
-     - -1.42 (ff_cold)
+     - -1.66 (ff_cold)
      - mS
      - at most -0.8
      - flosonic_core, core
    * - Common-mode loop phase margin, flosonic_open extracted
-     - 93.9 (ff_cold)
+     - 93.8 (ff_cold)
      - deg
      - at least 45
      - flosonic_open, cmfb
    * - Macro's conductance across xp and xn in the band
-     - -1.42 (ff_cold)
+     - -1.66 (ff_cold)
      - mS
      - at most -0.8
      - flosonic_top, core
@@ -541,29 +541,29 @@ supply (``make pushing``) beside the zero-phase figure.
      - Large-signal pushing, 7 ps (steady)
      - Large-signal pushing, 3.5 ps (steady)
    * - tt
-     - 0.49 ppm
-     - +0.14 ppm
-     - +0.14 ppm
+     - 0.35 ppm
+     - +0.28 ppm
+     - +0.28 ppm
    * - ss_hot
-     - 0.32 ppm
-     - +0.04 ppm
-     - +0.04 ppm
+     - 0.16 ppm
+     - +0.17 ppm
+     - +0.18 ppm
    * - ss_cold
-     - 0.75 ppm
-     - +0.22 ppm
-     - +0.22 ppm
+     - 0.65 ppm
+     - +0.32 ppm
+     - +0.32 ppm
    * - ff_cold
-     - 0.82 ppm
-     - -0.07 ppm
-     - -0.11 ppm
+     - 0.67 ppm
+     - +0.10 ppm
+     - +0.10 ppm
 
 The zero-phase figures come from the loop bench, the large-signal figures
 from ``make pushing`` (steady bench at each end of the supply, extracted
 macro). The large-signal figure is signed, from 1.08 to 1.32 V. Both stay
 under 1 ppm at every corner, because the regulator holds the core's swing and
-references. Of the large-signal figure, 0.03 to 0.14 ppm follows the 1 Mohm
+references. Of the large-signal figure, 0.02 to 0.11 ppm follows the 1 Mohm
 beside the bench's reference source, which moves iref by 0.2% across the
-range. The mismatch rows give at most 1.03 ppm of zero-phase pushing at three
+range. The mismatch rows give at most 0.98 ppm of zero-phase pushing at three
 sigma.
 
 Start-up
@@ -572,7 +572,7 @@ Start-up
 The macro starts from its own noise on every supply ramp, with the reference
 current rising on the same 1 us edge. The rail is within 5% of its final value
 1.5 to 2.3 us after the ramp starts, and the differential envelope grows at
-least 3450 times within 10 us (ramp bench, ``growth``, worst at ff_cold,
+least 12200 times within 10 us (ramp bench, ``growth``, worst at tt,
 against a limit of 10). ``make startup`` runs the same start for 20 us at each
 corner.
 
@@ -586,16 +586,16 @@ corner.
      - ff_cold
      - Unit
    * - Amplitude at 90% of its final value
-     - 12.2
-     - 12.2
-     - 12.1
-     - 13.0
+     - 11.2
+     - 11.6
+     - 11.5
+     - 11.6
      - us
    * - Frequency within 10 ppm of its final value
-     - 12.8
-     - 12.7
-     - 12.5
-     - 13.8
+     - 11.6
+     - 11.8
+     - 11.7
+     - 12.1
      - us
    * - Start-up supply current, largest 100 ns mean
      - 1.24
@@ -613,7 +613,7 @@ corner.
 Times are from the start of the supply ramp. The supply current rises to its
 final value without overshoot, since every current source follows nbias
 through its filter and the regulator's pass follows the error amplifier's
-20 uA tail. The supply must deliver the settled current from about 14 us on.
+20 uA tail. The supply must deliver the settled current from about 12 us on.
 The plot shows the envelope from the ramp bench at ss_hot.
 
 .. image:: plots/startup.png
@@ -628,7 +628,7 @@ G + j w C and by the pair's transconductance, whose phase lead phi comes from
 Chp. C, G and phi are fitted at each corner from AC simulations of the
 extracted macro without the resonator, at seven temperatures from -40 to
 120 C and at 1.08, 1.2 and 1.32 V. The model agrees with the extracted loop
-within 0.19 ppm at every corner, against a limit of 10 ppm.
+within 0.14 ppm at every corner, against a limit of 10 ppm.
 
 .. list-table::
    :header-rows: 1
@@ -640,36 +640,36 @@ within 0.19 ppm at every corner, against a limit of 10 ppm.
      - G (uS)
      - phi (deg)
    * - tt
-     - 0.02
-     - -0.229
+     - 0.09
+     - -0.188
      - 443
-     - 427
-     - 35.3
+     - 446
+     - 31.0
    * - ss_hot
-     - 0.08
-     - -0.216
+     - 0.09
+     - -0.178
      - 444
-     - 430
-     - 30.6
+     - 447
+     - 26.6
    * - ss_cold
-     - 0.11
-     - -0.216
-     - 439
-     - 382
-     - 35.7
-   * - ff_cold
-     - 0.19
-     - -0.287
+     - 0.08
+     - -0.178
      - 440
-     - 428
-     - 39.5
+     - 398
+     - 31.3
+   * - ff_cold
+     - 0.14
+     - -0.233
+     - 442
+     - 447
+     - 35.0
 
 The figures come from the model bench (``error_ppm``, ``added_slope_ppm_c``,
 ``cl_ff``, ``gl_us``, ``phi_deg``). The added slope is the least-squares slope
 of the model's frequency relative to the resonator's own from -40 to 120 C
 at the corner's supply. ss_hot and ss_cold share one fit, which is why their
-slopes agree. The macro thus adds -0.22 to -0.29 ppm/C to the resonator's
--74 ppm/C, 0.4% of the sensor's slope. The plot below comes from
+slopes agree. The macro thus adds -0.18 to -0.23 ppm/C to the resonator's
+-74 ppm/C, 0.3% of the sensor's slope. The plot below comes from
 ``make model-record``, the model from -40 to 120 C at 1.08, 1.2 and 1.32 V at
 each corner, and gives the frequency relative to the resonator's parallel
 resonance at the same temperature.
@@ -689,24 +689,24 @@ extracted macro) give the oscillation beside the model:
      - Model
      - Model's offset from the oscillation
    * - -40 C
-     - 409.42022 MHz
-     - 0.9631
-     - 409.46488 MHz
-     - +109.1 ppm
+     - 409.41260 MHz
+     - 0.9611
+     - 409.45050 MHz
+     - +92.6 ppm
    * - 25 C
-     - 407.45807 MHz
-     - 0.9625
-     - 407.49985 MHz
-     - +102.5 ppm
+     - 407.45079 MHz
+     - 0.9605
+     - 407.48647 MHz
+     - +87.6 ppm
    * - 120 C
-     - 404.58930 MHz
-     - 0.9613
-     - 404.62543 MHz
-     - +89.3 ppm
+     - 404.58212 MHz
+     - 0.9594
+     - 404.61390 MHz
+     - +78.6 ppm
 
-The offset falls by 19.8 ppm from -40 to 120 C, so the oscillation's own
-slope is 0.12 ppm/C less negative than the model's -0.23 ppm/C at tt: the
-macro adds about -0.11 ppm/C to the resonator's -74 ppm/C, 0.15% of the
+The offset falls by 14.0 ppm from -40 to 120 C, so the oscillation's own
+slope is 0.09 ppm/C less negative than the model's -0.19 ppm/C at tt. The
+macro adds about -0.10 ppm/C to the resonator's -74 ppm/C, 0.14% of the
 sensor's slope, which a reader calibrated at one temperature sees as a gain
 error of that size.
 
@@ -782,7 +782,7 @@ Layout
 ------
 
 The macro is drawn from the kit's PCells, one KLayout script a cell in
-layout/, and measures 149.2 um by 470.9 um (70,260 um2). The regulator is at
+layout/, and measures 149.2 um by 475.5 um (70,945 um2). The regulator is at
 the bottom, with its 34 pF stacked over its devices, the bias block above it,
 then the core with the OTA to its left and the buffer above it.
 
@@ -800,7 +800,7 @@ then the core with the OTA to its left and the buffer above it.
        one row of one orientation, reference input beside the reference
        filter, all under the rail capacitor
    * - flosonic_core
-     - 37.7 x 87.9
+     - 37.7 x 92.5
      - Pair and split sources interdigitated in common centroid with dummies,
        Chp, Cl and Cpf stacked over them, loads and sense resistors mirrored
    * - flosonic_bias
@@ -814,7 +814,7 @@ then the core with the OTA to its left and the buffer above it.
      - 48 x 40.1
      - Pair and cascodes as mirror halves about the axis of xp and xn
    * - flosonic_open, flosonic
-     - 149.2 x 470.9
+     - 149.2 x 475.5
      - xp and xn as mirror images to the two side edges, each over a vss
        shield under which the supply and bias lines cross; the rail on
        Metal5 up the right side, clear of xp and xn
@@ -828,8 +828,8 @@ Open rows
 ---------
 
 Every row of the specification and every row of the project's own is met on
-the extracted macro at the four corners. Three rows are missed at crossings of
+the extracted macro at the four corners. Two rows are missed at a crossing of
 the ranges outside the locked corners (``make crossings``), and stand in
-signoff/pending: 5.88 dB of zero-phase gain at ff, 1.08 V, 120 C with bcs
-passives, and -9.40 dB of loop gain below 40 MHz and 51.1 mV of latch offset
-at ss, 1.08 V, 120 C with bcs passives.
+signoff/pending: -9.40 dB of loop gain below 40 MHz and 51.1 mV of latch
+offset at ss, 1.08 V, 120 C with bcs passives. The zero-phase gain at ff,
+120 C with bcs passives is met at every supply, 6.49 dB at 1.08 V.

@@ -629,9 +629,69 @@ ss_cold and ss_hot at 1.06 and 1.08 V, at tt and at ff_cold. Devices under
 
 The rows that depend on these devices are met with margin: the common-mode
 loop keeps 15 to 17 dB of dc gain and 94 degrees of phase margin or more, and
-the low-frequency loop gain is -13.7 dB or lower. The OTA and the sink cascode
+the low-frequency loop gain is -12.3 dB or lower. The OTA and the sink cascode
 need a topology with less stacked gate-source voltage to reach 50 mV on the
 rail, which was not attempted.
+
+Zero-phase gain at ff, 120 C and bcs passives
+---------------------------------------------
+
+The crossing of fast transistors, 120 C and bcs passives first ran at 1.08 V
+alone and read 5.88 dB of zero-phase gain against 6 dB. The rail follows the
+pair's gate-source voltage and sits near 0.73 V there at every supply
+(regulator bench, 0.726 V at 1.08 V and 0.733 V at 1.32 V), so a higher supply
+gives no more gain, and the loop bench read 5.92 dB at 1.2 V and 5.95 dB at
+1.32 V (whole macro extracted). ``make crossings`` now runs the crossing at
+all three supplies.
+
+At that crossing (schematic, 1.08 V) the loads keep 190 mV against a
+saturation voltage of 210 mV and the split sources 205 mV against 228 mV, so
+both sit in triode. With typical passives and the same transistors, supply and
+temperature the zero-phase gain reads 6.37 dB. The MIM corner alone costs
+0.68 dB of it, because a smaller Chp degenerates the pair more at the carrier,
+and the rppd corner alone costs 0.61 dB, because it lowers the rail's level
+shift above the drains and the sense resistors.
+
+Three attempts were recorded, each as ``signoff sim`` of copies of the design
+at that crossing and at ss, 1.08 V, 120 C with bcs passives, where the
+low-frequency loop gain is a listed miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Zero-phase gain, ff, 1.08 V, 120 C, bcs
+     - Low-frequency gain, ss, 1.08 V, 120 C, bcs
+     - Outcome
+   * - vcmref's and the regulator's replica resistors 6% longer (before the
+       reference input, against 5.71 and -8.33 dB for the design then built)
+     - 5.61 dB
+     - -10.35 dB
+     - not kept, the rail at ss_hot rises 14 to 23 mV with the pass at its
+       saturation voltage, and the 30 MHz rail ripple reaches 0.46 to 0.47
+   * - Rail's level shift 10% larger (same design)
+     - 5.93 dB
+     - -9.02 dB
+     - not kept, for the same reason
+   * - Chp with 20% more area (against 5.66 and -7.83 dB for the design as
+       it then stood)
+     - 6.30 dB
+     - -7.83 dB
+     - kept
+
+Beside the third attempt, on the same copies, sense resistors 10% longer gave
+5.85 dB, the level shift 10% larger 5.87 dB, vcmref's resistor 10% shorter
+6.01 dB and loads at l = 0.6 um with their widths scaled 6.00 dB, and the last
+two raised the low-frequency gain at the fast and hot crossing from -10.3 to
+-7.5 and -7.8 dB, since the drains fall and the split sources go further into
+triode. Chp is now 36.5 by 39.1 um (2.15 pF, 1.8 pF before). It leaves the
+low-frequency gain at ss, 1.08 V, 120 C and bcs where it was, since that
+figure is set at dc, where Chp is open. It raises the plateau near
+Chp/(C0 + CL) between 3 and 40 MHz by 1.4 dB, which sets the low-frequency
+row at ss_cold. On the whole macro extracted the fast and hot crossing reads
+6.49, 6.53 and 6.57 dB at 1.08, 1.2 and 1.32 V, and the two listed misses at
+ss, 1.08 V, 120 C and bcs read as before (-9.40 dB and 51.1 mV). The core is
+4.6 um taller, since Cl and Cpf sit above Chp.
 
 Recorded runs
 =============
@@ -660,41 +720,41 @@ band) at the steady bench's 7 ps.
      - Tenth of the margin
    * - ``steady.band``
      - 7 ps
-     - 0.9625
-     - 0.9646
-     - 0.0038
+     - 0.9605
+     - 0.9627
+     - 0.0039
    * - ``steady.pout_dbm``
      - 7 ps
-     - -17.690
-     - -17.689
+     - -17.685
+     - -17.683
      - 0.23
    * - ``steady.idd_ma``
      - 7 ps
-     - 1.2412
-     - 1.2418
+     - 1.2422
+     - 1.2426
      - 0.016
    * - ``ramp.growth``
      - 40 ps
-     - 5061
-     - 12426
-     - a factor of 1.9
+     - 12220
+     - 26630
+     - a factor of 2.0
    * - ``ramp.vreg_settle_us``
      - 40 ps
-     - 1.679
-     - 1.679
+     - 1.678
+     - 1.677
      - 0.13
    * - ``ripple.spur_dbc``
      - 40 ps
-     - -58.78
-     - -58.90
-     - 0.88
+     - -58.85
+     - -58.85
+     - 0.89
 
 Every change but the growth's is under a tenth of its margin. The growth is
 a ratio of amplitudes, so its margin is taken in decades, and halving the
-step moved it by a factor of 2.5 against a tenth of 2.7 decades (a factor of
-1.9), mostly through the noise-seeded reference window (17 uV at 40 ps, 9 uV
-at 20 ps), while the final envelope moved by 22%. The growth stays hundreds of
-times over its limit at both steps. In the design before the regulator the
+step moved it by a factor of 2.2 against a tenth of 3.1 decades (a factor of
+2.0), mostly through the noise-seeded reference window (17.5 uV at 40 ps, 8.7 uV
+at 20 ps), while the final envelope moved by 8%. The growth stays over a
+thousand times its limit at both steps. In the design before the regulator the
 same run moved it by a factor of 1.5.
 
 Large-signal pushing
@@ -716,41 +776,41 @@ specification's figure, is beside it from the design's ``signoff run``.
      - Zero-phase pushing
      - Before the regulator, 7 ps
    * - tt
-     - 407.45804 MHz
-     - +0.14 ppm
-     - +0.14 ppm
-     - +0.04 ppm
-     - 0.49 ppm
+     - 407.45073 MHz
+     - +0.28 ppm
+     - +0.28 ppm
+     - +0.21 ppm
+     - 0.35 ppm
      - -7.87 ppm
    * - ss_hot
-     - 404.58466 MHz
-     - +0.04 ppm
-     - +0.04 ppm
-     - +0.01 ppm
-     - 0.32 ppm
+     - 404.57874 MHz
+     - +0.17 ppm
+     - +0.18 ppm
+     - +0.16 ppm
+     - 0.16 ppm
      - -6.50 ppm
    * - ss_cold
-     - 409.41461 MHz
-     - +0.22 ppm
-     - +0.22 ppm
-     - +0.09 ppm
-     - 0.75 ppm
+     - 409.40809 MHz
+     - +0.32 ppm
+     - +0.32 ppm
+     - +0.23 ppm
+     - 0.65 ppm
      - -9.96 ppm
    * - ff_cold
-     - 409.42830 MHz
-     - -0.07 ppm
-     - -0.11 ppm
-     - -0.21 ppm
-     - 0.82 ppm
+     - 409.41905 MHz
+     - +0.10 ppm
+     - +0.10 ppm
+     - -0.01 ppm
+     - 0.67 ppm
      - -7.02 ppm
 
-The oscillation that a reader sees now moves by -0.07 to +0.22 ppm from 1.08
+The oscillation that a reader sees now moves by +0.10 to +0.32 ppm from 1.08
 to 1.32 V, against -6.5 to -10 ppm before the regulator, so the target of
 3 ppm is met at every corner. The differential swing still rises by about 1%
-across the range (0.413 to 0.417 V peak at tt), against 14% before. The
-reference's 1 Mohm accounts for 0.03 to 0.14 ppm, down from 0.2 to 0.9 ppm
+across the range (0.418 to 0.422 V peak at tt), against 14% before. The
+reference's 1 Mohm accounts for 0.02 to 0.11 ppm, down from 0.2 to 0.9 ppm
 before the reference input held iref constant. Halving the step moved the
-figure by at most 0.04 ppm.
+figure by at most 0.01 ppm.
 
 Start-up
 --------
@@ -771,38 +831,38 @@ current as its largest 100 ns mean. Times are from the start of the ramp.
      - Largest supply current
      - Final supply current
    * - tt
-     - 12.20 us
-     - 12.80 us
-     - 1.242 mA
-     - 1.237 mA
+     - 11.18 us
+     - 11.57 us
+     - 1.243 mA
+     - 1.238 mA
    * - ss_hot
-     - 12.24 us
-     - 12.72 us
+     - 11.55 us
+     - 11.85 us
      - 1.224 mA
-     - 1.217 mA
+     - 1.218 mA
    * - ss_cold
-     - 12.08 us
-     - 12.45 us
-     - 1.252 mA
+     - 11.48 us
+     - 11.65 us
+     - 1.253 mA
      - 1.250 mA
    * - ff_cold
-     - 13.03 us
-     - 13.79 us
+     - 11.55 us
+     - 12.12 us
      - 1.251 mA
-     - 1.247 mA
+     - 1.249 mA
 
 Before the regulator, with a dc reference in the ramp bench, the amplitude
 reached 90% at 9.7 to 11.9 us and the frequency settled at 10.3 to 12.4 us,
 and the current peaked at 1.50 to 1.77 mA. The reference on the supply's edge
 holds every current source behind nbias's filter, so the amplitude reaches
-90% later, at 12.1 to 13.0 us, and the supply current now rises to its final
+90% later, at 11.2 to 11.6 us, and the supply current now rises to its final
 value without overshoot. The same run on the schematic, with each branch's current from its
-devices, reads at tt a final 0.738 mA through the pass, which feeds the
+devices, reads at tt a final 0.739 mA through the pass, which feeds the
 split sources (0.612 mA), the fixed-load sink (0.038 mA), the OTA
 (0.055 mA) and the bias block (0.048 mA), 0.445 mA in the buffer and
 0.030 mA in the regulator's own PMOS branches. No branch peaks more than
-1% above its final current at any corner, except the OTA at ss_hot, 2.1%
-above at 9.8 us.
+1% above its final current at any corner, except the OTA at ss_hot, 1.9%
+above at 9.3 us.
 
 Supply spur at other ripple frequencies
 ---------------------------------------
@@ -822,12 +882,12 @@ Supply spur at other ripple frequencies
      - 1.5 mV
      - -67.1 dBc, 6.2 mV
    * - 10 MHz (``signoff run``)
-     - -56.4 dBc
+     - -56.3 dBc
      - 3.7 mV
      - -57.2 dBc, 7.8 mV
    * - 30 MHz
-     - -57.6 dBc
-     - 8.7 mV
+     - -57.4 dBc
+     - 8.8 mV
      - -51.3 dBc, 17.4 mV
 
 The regulator halves the drains' common-mode ripple at every frequency, and
@@ -836,15 +896,15 @@ with a quarter of the common-mode ripple, because the buffer's tail and pair
 sit under their saturation voltages at ss_hot (see the note on the spur's
 headroom above). Before the reference input and the diode's cascode the same
 runs read -60.3 and -58.3 dBc at 3 and 30 MHz. The target of -60 dBc is
-missed at all three frequencies at ss_hot, by 2.4 to 3.6 dB, with the
+missed at all three frequencies at ss_hot, by 2.5 to 3.7 dB, with the
 attempts in the notes on the spur above. The specification holds the spur at
-10 MHz alone, and it keeps 6.4 dB of margin.
+10 MHz alone, and it keeps 6.3 dB of margin.
 
 Crossings
 ---------
 
 ``make crossings`` runs the loop, cmfb, latch, regulator and steady benches
-once at six crossings of the specification's ranges, listed in
+once at eight crossings of the specification's ranges, listed in
 benches/crossings.toml, on the whole macro extracted
 (build/crossings/run/table.md).
 
@@ -863,29 +923,49 @@ benches/crossings.toml, on the whole macro extracted
      - Output power, dBm
    * - ff, 1.08 V, 120 C, bcs
      - -11.9
-     - 5.88 (missed)
-     - 0.973
+     - 6.49
+     - 0.970
      - 0.3
      - 110
      - 35.9
      - 70
      - 0.42
      - -18.7
+   * - ff, 1.2 V, 120 C, bcs
+     - -12.0
+     - 6.53
+     - 0.970
+     - 0.3
+     - 109
+     - 35.4
+     - 70
+     - 0.42
+     - -18.6
+   * - ff, 1.32 V, 120 C, bcs
+     - -12.2
+     - 6.57
+     - 0.970
+     - 0.3
+     - 107
+     - 34.9
+     - 69
+     - 0.42
+     - -18.4
    * - ss, 1.32 V, -40 C, wcs
-     - -13.6
-     - 9.19
-     - 0.973
-     - 0.7
+     - -12.3
+     - 9.92
+     - 0.969
+     - 0.6
      - 96
      - 17.6
      - 66
      - 0.40
      - -17.2
    * - ss, 1.08 V, -40 C, bcs
-     - -14.1
-     - 7.50
-     - 0.980
-     - 0.5
+     - -13.8
+     - 8.43
+     - 0.975
+     - 0.4
      - 110
      - 23.9
      - 67
@@ -893,63 +973,57 @@ benches/crossings.toml, on the whole macro extracted
      - -17.7
    * - ss, 1.08 V, 120 C, bcs
      - -9.40 (missed)
-     - 6.38
-     - 0.974
-     - 0.9
+     - 6.99
+     - 0.970
+     - 0.7
      - 127
      - 51.1 (missed)
      - 71
      - 0.40
-     - -19.0
+     - -18.9
    * - ff, 1.32 V, -40 C, wcs
-     - -13.5
-     - 8.82
-     - 0.972
-     - 0.8
+     - -12.4
+     - 9.51
+     - 0.968
+     - 0.7
      - 83
      - 17.7
      - 66
      - 0.41
      - -17.2
    * - ff, 1.32 V, 120 C, wcs
-     - -14.3
-     - 7.31
-     - 0.968
-     - 0.5
+     - -12.9
+     - 7.80
+     - 0.966
+     - 0.3
      - 97
      - 14.9
      - 71
      - 0.45
      - -18.0
 
-Three binding rows are missed at crossings that no locked corner reaches, and
-all three stand in signoff/pending. At ff, 1.08 V, 120 C and bcs passives the
-zero-phase gain reads 5.88 dB, against 6.43 dB before the regulator: the
-rail is 0.73 V there, and the loads, with 0.19 V across them at 120 C, lose
-output resistance. At ss, 1.08 V, 120 C and bcs passives the low-frequency
-loop gain reads -9.40 dB and the latch offset 51.1 mV, the case that R20
-mended by raising vcmref's resistor: at bcs the replica's 24 kohm falls to
-21.6 kohm and the split sources keep little margin over their knee. Before
-the reference input held iref constant, the same crossing read -9.94 dB and
-47 mV, since the 1 Mohm then added 0.7 uA to iref at 1.08 V and raised vcmref
-by about 6 mV. Two attempts on the schematic at those crossings
-(``signoff sim`` of copies, before the reference input) read, against
-5.71 dB and -8.33 dB for the design then built on the schematic: vcmref's and
-the regulator's replica resistors 6% longer, 5.61 dB and -10.35 dB; the
-rail's level shift 10% larger, 5.93 dB and -9.02 dB. Either raises the rail
-at ss_hot by 14 to 23 mV, where the pass already sits at its saturation
-voltage and the 30 MHz rail ripple rises to 0.46 to 0.47 of the supply's, so
-neither was kept. The line regulation row is met at every crossing (4.6 to
-8.6 mV).
+Two binding rows are missed at a crossing that no locked corner reaches, and
+both stand in signoff/pending. At ss, 1.08 V, 120 C and bcs passives the
+low-frequency loop gain reads -9.40 dB and the latch offset 51.1 mV, the case
+that R20 mended by raising vcmref's resistor: at bcs the replica's 24 kohm
+falls to 21.6 kohm and the split sources keep little margin over their knee.
+Before the reference input held iref constant, the same crossing read
+-9.94 dB and 47 mV, since the 1 Mohm then added 0.7 uA to iref at 1.08 V and
+raised vcmref by about 6 mV. The two attempts that raised vcmref or the rail
+(see Zero-phase gain at ff, 120 C and bcs passives) cost the pass its
+headroom at ss_hot. The zero-phase gain at ff, 120 C and bcs passives is met
+at every supply since Chp was enlarged, and the line regulation row is met at
+every crossing (4.6 to 8.7 mV).
 
 Frequency against temperature
 -----------------------------
 
 ``make temperature-record`` runs the model record at the four corners and
 settled steady runs at -40, 25 and 120 C at tt on the whole macro extracted
-(build/temperature_record/table.md). The oscillation reads 409.42022,
-407.45807 and 404.58930 MHz (band 0.9631, 0.9625 and 0.9613), and the model
-at 1.2 V sits +109.1, +102.5 and +89.3 ppm above it. The offset spans
-19.8 ppm over the range, against 7.4 ppm before the regulator, where the
+(build/temperature_record/table.md). The oscillation reads 409.41260,
+407.45079 and 404.58212 MHz (band 0.9611, 0.9605 and 0.9594), and the model
+at 1.2 V sits +92.6, +87.6 and +78.6 ppm above it. The offset spans
+14.0 ppm over the range, against 19.8 ppm with the 1.8 pF Chp and 7.4 ppm
+before the regulator, where the
 design review had measured band 0.95856, 0.95808 and 0.95719. The datasheet
 gives the table beside the model.

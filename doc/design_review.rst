@@ -16,6 +16,7 @@ rest of the macro was drawn and the model was built, with the run or test that
 shows each case. They were not given to independent reviewers either. R26 to
 R29 come from a review of the drawn macro, and R30 to R35 from a review of the
 regulator's plan by a reviewer who had only the specification and the plan.
+R46 records a change made after a crossing run, with the run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +235,7 @@ regulator's plan by a reviewer who had only the specification and the plan.
      - ``tests/test_resonator.py`` (ring-down from the preset current), the
        steady and ripple benches at every corner
    * - R24
-     - Chp's phase lead (27 to 36 degrees, model fit) makes the loop's zero
+     - Chp's phase lead (27 to 35 degrees, model fit) makes the loop's zero
        phase differ from the frequency where the admittance across the
        resonator is real. A model of that frequency would compare with a
        figure that no row uses. This case was reasoned, not simulated.
@@ -261,7 +262,7 @@ regulator's plan by a reviewer who had only the specification and the plan.
      - none for the rows; the main figure of a sensor
      - The regulator holds the rail of the bias, the core and the OTA, so the
        swing no longer follows vdd, and its reference input holds iref's pin a
-       fixed drop below vdd, so the 1 Mohm's share falls to 0.03 to 0.14 ppm.
+       fixed drop below vdd, so the 1 Mohm's share falls to 0.02 to 0.11 ppm.
      - ``make pushing``, with a run without the 1 Mohm (design notes)
    * - R27
      - The model gives the zero-phase frequency, and the oscillation sits about
@@ -352,3 +353,9 @@ regulator's plan by a reviewer who had only the specification and the plan.
      - The bias block is on the rail with the core and the OTA, and only the
        buffer stays on vdd.
      - loop bench at the four corners (``pushing``, ``pushing_mismatch``)
+   * - R46
+     - At ff, 120 C and bcs passives the zero-phase gain read 5.88 to 5.95 dB
+       across the supply range, with Chp at 1.8 pF.
+     - misses ``zero_phase_gain`` at a crossing
+     - Chp is 2.15 pF.
+     - ``make crossings`` (ff_hot at three supplies)

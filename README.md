@@ -35,7 +35,7 @@ Sensor Powered by Vibration Energy Harvesting", Section IV.A.
 |---|---|---|
 | flosonic_regulator | Reference input holding iref 0.23 to 0.32 V below vdd, PMOS pass mirrored 1:108 from the error amplifier's diode, whose drain a cascode holds at the rail, input pair comparing the rail (level-shifted by 4 uA over 59 kohm) with a replica of the pair over its source headroom, cascoded replica source, 0.6 MHz reference filter, 34 pF of cap_cmim on the rail in series with 260 ohm | vdd vss iref refdiode vsense vreg |
 | flosonic_bias | Reference diode on refdiode with an rhigh ripple filter to nbias, PMOS reference, pair replica over 24 kohm for vcmref, cascode bias with a second filter | vdd vss iref nbias vcmref vcas |
-| flosonic_core | Cross-coupled pair M1 and M2 at 300 uA each, split sources, Chp of 1.8 pF, loads split into a fixed part and a part on pgate, cascoded fixed-load bias with 2 pF, 2.5 kohm rppd sense resistors, CL trim capacitor | vdd vss xp xn ga gb nbias pgate vcm |
+| flosonic_core | Cross-coupled pair M1 and M2 at 300 uA each, split sources, Chp of 2.15 pF, loads split into a fixed part and a part on pgate, cascoded fixed-load bias with 2 pF, 2.5 kohm rppd sense resistors, CL trim capacitor | vdd vss xp xn ga gb nbias pgate vcm |
 | flosonic_cmfb | Five-transistor OTA at 60 uA comparing vcm with vcmref, Miller-compensated onto vcm | vdd vss vcm vcmref nbias pgate |
 | flosonic_buffer | Source-coupled NMOS pair with its own tail and cascodes, one cascode drain on rfout | vdd vss xp xn nbias vcas rfout |
 | flosonic_open | The five blocks, the bias, core and OTA on vreg, with the probe points ga, gb, pgate_ota and vsense left open | vdd vss iref xp xn ga gb pgate_ota pgate rfout vsense vreg |
@@ -58,22 +58,22 @@ is the worst case's distance from the limit.
 
 | Row | Limit | tt | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|---|
-| Steady oscillation inside the band, tt | 0 to 1 | 0.962 | 0.962 | tt | 0.038 | met |
-| Steady oscillation inside the band | 0 to 1 | 0.962 | 0.965 | ff_cold | 0.035 | met |
-| Loop gain from dc to 40 MHz | at most -10 dB | -14.7 dB | -13.7 dB | ss_cold | 3.7 dB | met |
-| Loop gain at the zero-phase frequency | at least 6 dB | 7.62 dB | 7.18 dB | ff_cold | 1.18 dB | met |
-| Zero-phase frequency in the band | 0 to 1 | 0.974 | 0.978 | ff_cold | 0.022 | met |
-| Pushing, 1.08 to 1.32 V | at most 40 ppm | 0.49 ppm | 0.82 ppm | ff_cold | 39.2 ppm | met, and the 15 ppm stretch row |
-| Envelope growth within 10 us of a supply ramp | at least 10x | 5060x | 3450x | ff_cold | a factor of 345 | met |
-| Spur at carrier +-10 MHz, 20 mV ripple at 10 MHz | at most -50 dBc | -58.8 dBc | -56.4 dBc | ss_hot | 6.4 dB | met |
+| Steady oscillation inside the band, tt | 0 to 1 | 0.961 | 0.961 | tt | 0.039 | met |
+| Steady oscillation inside the band | 0 to 1 | 0.961 | 0.963 | ff_cold | 0.037 | met |
+| Loop gain from dc to 40 MHz | at most -10 dB | -13.3 dB | -12.3 dB | ss_cold | 2.3 dB | met |
+| Loop gain at the zero-phase frequency | at least 6 dB | 8.32 dB | 8.07 dB | ff_cold | 2.07 dB | met |
+| Zero-phase frequency in the band | 0 to 1 | 0.970 | 0.974 | ff_cold | 0.026 | met |
+| Pushing, 1.08 to 1.32 V | at most 40 ppm | 0.35 ppm | 0.67 ppm | ff_cold | 39.3 ppm | met, and the 15 ppm stretch row |
+| Envelope growth within 10 us of a supply ramp | at least 10x | 12220x | 12220x | tt | a factor of 1222 | met |
+| Spur at carrier +-10 MHz, 20 mV ripple at 10 MHz | at most -50 dBc | -58.9 dBc | -56.3 dBc | ss_hot | 6.3 dB | met |
 | Output power into 50 ohm | at least -20 dBm | -17.7 dBm | -18.2 dBm | ss_hot | 1.8 dB | met |
 | Supply current, tt only | at most 1.4 mA | 1.24 mA | 1.24 mA | tt | 0.16 mA | met |
 | CMFB phase margin | at least 45 deg | 103 deg | 94 deg | ff_cold | 49 deg | met |
 | Regulator phase margin, core and common-mode loop as its load | at least 45 deg | 68 deg | 66 deg | ff_cold | 21 deg | met |
-| Loop gain dc to 40 MHz, mismatch | at most -10 dB | -14.3 dB | -13.1 dB | ss_cold | 3.1 dB | met |
-| Zero-phase gain, mismatch | at least 6 dB | 6.92 dB | 6.92 dB | tt | 0.92 dB | met |
-| Pushing, mismatch | at most 40 ppm | 0.89 ppm | 1.03 ppm | ss_cold | 39.0 ppm | met |
-| Model against the zero-phase frequency | at most 10 ppm | 0.02 ppm | 0.19 ppm | ff_cold | 9.8 ppm | met |
+| Loop gain dc to 40 MHz, mismatch | at most -10 dB | -13.2 dB | -12.2 dB | ss_cold | 2.2 dB | met |
+| Zero-phase gain, mismatch | at least 6 dB | 7.83 dB | 7.83 dB | tt | 1.83 dB | met |
+| Pushing, mismatch | at most 40 ppm | 0.78 ppm | 0.98 ppm | ss_cold | 39.0 ppm | met |
+| Model against the zero-phase frequency | at most 10 ppm | 0.09 ppm | 0.14 ppm | ff_cold | 9.9 ppm | met |
 | Drain offset after a latch attempt (own row) | at most 50 mV | 16.4 mV | 18.0 mV | ss_hot | 32.0 mV | met |
 | Load capacitance across xp and xn, model fit (own row) | 250 to 500 fF | 443 fF | 444 fF | ss_hot | 56 fF | met |
 | Rail ripple at 3 MHz, share of the supply's (own row) | at most 0.5 | 0.09 | 0.11 | ss_hot | 0.39 | met |
@@ -83,8 +83,8 @@ is the worst case's distance from the limit.
 | Rail change, 1.08 to 1.32 V (own row) | at most 10 mV | 6.2 mV | 7.2 mV | ss_hot | 2.8 mV | met |
 
 A user of the macro reads, from the steady bench at each corner: the settled
-oscillation at 407.458 MHz at tt, 404.585 MHz at ss_hot (120 C), 409.415 MHz
-at ss_cold and 409.428 MHz at ff_cold (-40 C), with 0.41, 0.44, 0.41 and
+oscillation at 407.451 MHz at tt, 404.579 MHz at ss_hot (120 C), 409.408 MHz
+at ss_cold and 409.419 MHz at ff_cold (-40 C), with 0.42, 0.45, 0.42 and
 0.39 V peak of differential swing and 1.24, 1.22, 1.26 and 1.25 mA from the
 supply. The rail sits at 0.846, 0.898, 0.933 and 0.790 V (regulator bench).
 
@@ -112,13 +112,13 @@ extracted and the rest as schematics. Every one ends with SIGNOFF PASS.
 | flosonic_bias | Split-source current change from 1.08 to 1.32 V, on a replica | at most 2% | 0.24% | ss_cold |
 | flosonic_cmfb | CMFB phase margin with the OTA extracted | at least 45 deg | 95.4 deg | ff_cold |
 | flosonic_buffer | Output power from a 0.5 V peak differential drive | at least -20 dBm | -18.3 dBm | ss_hot |
-| flosonic_core | Core's conductance across xp and xn in the band | at most -0.8 mS | -1.42 mS | ff_cold |
-| flosonic_open | CMFB phase margin, broken at pgate_ota and pgate | at least 45 deg | 93.9 deg | ff_cold |
-| flosonic_top | Macro's conductance across xp and xn in the band (cell flosonic) | at most -0.8 mS | -1.42 mS | ff_cold |
+| flosonic_core | Core's conductance across xp and xn in the band | at most -0.8 mS | -1.66 mS | ff_cold |
+| flosonic_open | CMFB phase margin, broken at pgate_ota and pgate | at least 45 deg | 93.8 deg | ff_cold |
+| flosonic_top | Macro's conductance across xp and xn in the band (cell flosonic) | at most -0.8 mS | -1.66 mS | ff_cold |
 
 At least 0.8 mS is twice the conductance of the resonator's 2.5 kohm at the
 top of the band, the 6 dB of the zero-phase gain row. The macro measures
-149.2 um by 470.9 um (70,260 um2), of which the regulator takes 149.2 um by
+149.2 um by 475.5 um (70,945 um2), of which the regulator takes 149.2 um by
 201.9 um, most of it the 34 pF on the rail stacked over its devices.
 
 Four planted faults show that the configurations catch a designer's slip.
@@ -150,36 +150,36 @@ steady run of the whole macro takes 2 to 3 minutes on one core and a ramp run
 about 4.
 
 Every locked row is met at the four corners and three sigma, and so is every
-row of the project's own. `signoff/pending` holds three rows missed at
-crossings of the ranges that no locked corner reaches (`make crossings`):
-5.88 dB of zero-phase gain at ff, 1.08 V, 120 C with bcs passives, and
+row of the project's own. `signoff/pending` holds two rows missed at a
+crossing of the ranges that no locked corner reaches (`make crossings`):
 -9.40 dB of loop gain below 40 MHz and 51.1 mV of latch offset at ss, 1.08 V,
-120 C with bcs passives. Three tests of the resonator part are kept as known
-misses (`xfail`). They compare the resonator's zero-phase crossings with the
+120 C with bcs passives. At ff, 120 C with bcs passives the zero-phase gain
+reads 6.49, 6.53 and 6.57 dB at 1.08, 1.2 and 1.32 V. Three tests of the
+resonator part are kept as known misses (`xfail`). They compare the resonator's zero-phase crossings with the
 lossless resonances tabled in the Resonator section of the Flosonic
 architecture, from which the crossings sit 3.05 ppm inside, and a second test
 that allows for that shift passes.
 
 The records too long for CI ran once on the final design, on the whole macro
 extracted, and are in the design notes with the runs before the regulator.
-The oscillation that a reader of the temperature sees moves by -0.07 to
-+0.22 ppm from 1.08 to 1.32 V (`make pushing`), against -6.5 to -10 ppm
-before, of which 0.03 to 0.14 ppm follows the reference's 1 Mohm. The spur at
-ss_hot reads -57.5, -56.4 and -57.6 dBc for 3, 10 and 30 MHz of ripple
+The oscillation that a reader of the temperature sees moves by +0.10 to
++0.32 ppm from 1.08 to 1.32 V (`make pushing`), against -6.5 to -10 ppm
+before, of which 0.02 to 0.11 ppm follows the reference's 1 Mohm. The spur at
+ss_hot reads -57.5, -56.3 and -57.4 dBc for 3, 10 and 30 MHz of ripple
 (`make ripple-frequencies` and `signoff run`), against -67.1, -57.2 and
--51.3 dBc before. The amplitude reaches 90% 12.1 to 13.0 us after the start of
-the ramp and the frequency settles within 10 ppm by 12.5 to 13.8 us
+-51.3 dBc before. The amplitude reaches 90% 11.2 to 11.6 us after the start of
+the ramp and the frequency settles within 10 ppm by 11.6 to 12.1 us
 (`make startup`), with the supply current rising to its final 1.22 to
 1.25 mA without overshoot, against a peak of 1.77 mA before. The oscillation
-at tt sits 89 to 109 ppm below the model's zero-phase frequency from 120 to
+at tt sits 79 to 93 ppm below the model's zero-phase frequency from 120 to
 -40 C (`make temperature-record`).
 
 Against the targets set for the regulator: the large-signal pushing of 3 ppm
-or less at every corner is met (0.22 ppm at most), pushing_mismatch of 3 ppm
-or less is met (1.03 ppm), a zero-phase gain of 7 dB or more is met
-(7.18 dB at ff_cold), and the supply current stays under 1.4 mA at tt
-(1.24 mA). A spur of -60 dBc or less is missed at tt (-58.8 dBc) and at
-ss_hot at 3, 10 and 30 MHz (-57.5, -56.4 and -57.6 dBc). The reference input
+or less at every corner is met (0.32 ppm at most), pushing_mismatch of 3 ppm
+or less is met (0.98 ppm), a zero-phase gain of 7 dB or more is met
+(8.07 dB at ff_cold), and the supply current stays under 1.4 mA at tt
+(1.24 mA). A spur of -60 dBc or less is missed at tt (-58.9 dBc) and at
+ss_hot at 3, 10 and 30 MHz (-57.5, -56.3 and -57.4 dBc). The reference input
 and the diode's cascode that met the line regulation cost 1.8 dB of it at
 ss_hot, and the attempts are in the design notes.
 
@@ -215,7 +215,7 @@ datasheet:
 | `make pushing` | settled steady runs at 1.08 and 1.32 V at the four corners, at the steady step, at half of it and without the reference's 1 Mohm, with their pushing in build/pushing/table.txt |
 | `make temperature-record` | the model record, and settled steady runs at -40, 25 and 120 C at tt beside the model's frequency at 1.2 V, in build/temperature_record/table.md |
 | `make startup` | the ramp bench stretched to 20 us at the four corners: the supply current on the extracted macro, and each branch's current on the schematic |
-| `make crossings` | loop, cmfb, latch, regulator and steady at six crossings of process, supply, temperature and passives |
+| `make crossings` | loop, cmfb, latch, regulator and steady at eight crossings of process, supply, temperature and passives |
 | `make saturation` | every transistor's margin above its saturation voltage and the pass's output conductance, schematic, at ss_cold and ss_hot at 1.06 and 1.08 V, tt and ff_cold, in build/saturation/table.md |
 | `make ripple-frequencies` | the ripple bench at 3 and 30 MHz of ripple at ss_hot |
 | `make model-record` | the model's frequency from -40 to 120 C at 1.08, 1.2 and 1.32 V at each corner, in build/model_record/frequency.csv |
@@ -231,10 +231,13 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 ## Design
 
 The pair runs at 300 uA a side, 144 um wide so that its gate-source voltage
-fits the regulated rail. Chp of 1.8 pF holds the loop gain from about 3 MHz to
-40 MHz at the ratio of Chp to C0 + CL, about -14 dB, and a 55 fF MIM
+fits the regulated rail. Chp of 2.15 pF holds the loop gain from about 3 MHz
+to 40 MHz at the ratio of Chp to C0 + CL, about -12 dB. At the carrier its
+reactance degenerates the pair, and a smaller Chp left less than 6 dB of
+zero-phase gain at ff, 120 C with bcs passives, where the loads and the split
+sources sit below their saturation voltages on the 0.73 V rail. A 55 fF MIM
 capacitor across the drains, with the gates of the pair and the buffer and the
-wiring, brings the load across the resonator to 0.44 to 0.45 pF in the
+wiring, brings the load across the resonator to 0.44 pF in the
 model's fit, which keeps the zero-phase frequency inside the band at every
 corner. The split sources are wide and long (144 um at 2 um) because their
 output resistance sets the loop gain at dc.
