@@ -1,6 +1,6 @@
 .subckt flosonic_regulator vdd vss iref refdiode vsense vreg
 
-* reference input, held 0.23 to 0.32 V below vdd, so that a source whose output resistance returns to
+* reference input, held 0.14 to 0.41 V below vdd, so that a source whose output resistance returns to
 * vdd delivers the same current across the supply range; the bias block's diode takes it at refdiode
 * 20 uA in weak inversion, for a gate-source voltage below XMib's
 XMin refdiode inbias iref vdd sg13_lv_pmos w=10u l=0.5u ng=1

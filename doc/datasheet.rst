@@ -35,7 +35,7 @@ Block diagram
 A capless regulator holds the rail vreg of the bias block, the core and the
 OTA between 0.79 and 0.93 V, about 0.18 V above vcmref at every corner, and
 only the buffer runs from vdd. The reference enters through the regulator's
-input, which holds the iref pin 0.23 to 0.32 V below vdd, and reaches the bias
+input, which holds the iref pin a fixed drop below vdd, and reaches the bias
 block's diode at refdiode. The bias block mirrors the 20 uA reference into the
 core's split sources, the OTA's tail and the buffer's tail, through an RC
 filter of 114 kHz because the reference returns to the rippled supply. It also
@@ -68,7 +68,7 @@ Pins
    * - iref
      - input
      - 20 uA reference current, sunk by the macro from a source on vdd, at
-       0.23 to 0.32 V below vdd
+       0.14 to 0.41 V below vdd
      - Metal3, bottom edge at x = -47 um
    * - xp, xn
      - analog
@@ -109,15 +109,23 @@ Operating conditions
      -
      - uA
    * - Voltage across the reference source, vdd - v(iref)
-     - 0.23
+     - 0.14
      -
-     - 0.32
+     - 0.41
      - V
    * - Supply ripple at 10 MHz, for the spur below
      -
      -
      - 20
      - mV peak
+
+The drop across the reference source comes from the regulator bench
+(``iref_drop_low_v`` at 1.08 V, ``iref_drop_high_v`` at 1.32 V) on the
+extracted macro at the four corners and at the eight crossings of
+``make crossings``. It is least, 0.14 V, at ss, 1.08 V, 120 C with bcs
+passives, and greatest, 0.41 V, at ff, 1.32 V, -40 C with wcs passives,
+because the drop is set partly by 2 uA in an rhigh resistor. The four corners
+alone span 0.23 to 0.32 V.
 
 The characteristics below assume the resonator and the L-match of the
 application notes, a supply with 0.5 ohm of series resistance, and a reference
@@ -360,7 +368,11 @@ corner.
      - at most 40
      - loop, three sigma
 
-The supply current limit applies at tt only, and the other corners are given
+The oscillation frequency and its position in the band come from the steady
+bench at its fixed 7 ps step, which puts them about 27 ppm (0.003 of the band)
+below the step-converged oscillation (see Frequency against temperature).
+The zero-phase rows come from AC solutions and have no such error. The supply
+current limit applies at tt only, and the other corners are given
 for reference. The rail change of 1.08 to 1.32 V is the project's own row from
 the architecture's budget. The mismatch rows give the lowest and highest of
 the mean minus and plus three sigma at tt and ss_cold. A merged transistor in
@@ -684,28 +696,37 @@ extracted macro) give the oscillation beside the model:
    :header-rows: 1
 
    * - Temperature
-     - Oscillation, steady bench
-     - Position in the band
+     - Oscillation, steady bench at 7 ps
+     - Position in the band, 7 ps
      - Model
-     - Model's offset from the oscillation
+     - Model's offset from the step-converged oscillation
    * - -40 C
      - 409.41260 MHz
      - 0.9611
      - 409.45050 MHz
-     - +92.6 ppm
+     - +65.5 ppm
    * - 25 C
      - 407.45079 MHz
      - 0.9605
      - 407.48647 MHz
-     - +87.6 ppm
+     - +60.8 ppm
    * - 120 C
      - 404.58212 MHz
      - 0.9594
      - 404.61390 MHz
-     - +78.6 ppm
+     - +52.2 ppm
 
-The offset falls by 14.0 ppm from -40 to 120 C, so the oscillation's own
-slope is 0.09 ppm/C less negative than the model's -0.19 ppm/C at tt. The
+The steady bench integrates at a fixed 7 ps step, and its trapezoidal rule
+lowers the oscillation by (w h)^2/12, 26.4 to 27.0 ppm here, so the
+step-converged oscillation lies about 27 ppm above the frequencies in the
+table (0.003 of the band). The half-step run in the design notes moved the
+frequency at tt by 20 ppm, as the same formula gives between 7 and 3.5 ps.
+The offsets are the model's frequency over the 7 ps oscillation less that
+error at each temperature. The model's frequency comes from an AC solution
+and has no step.
+
+The offset falls by 13.4 ppm from -40 to 120 C, so the oscillation's own
+slope is 0.08 ppm/C less negative than the model's -0.19 ppm/C at tt. The
 macro adds about -0.10 ppm/C to the resonator's -74 ppm/C, 0.14% of the
 sensor's slope, which a reader calibrated at one temperature sees as a gain
 error of that size.
@@ -769,14 +790,14 @@ values are fixed at the typical corner.
 The reference current must be 20 uA. The split sources, the OTA and the
 buffer tail scale with it, and the output power and the loop gain with them.
 The macro filters the reference, so a reference that returns to the rippled
-supply is allowed. The iref pin is held 0.23 to 0.32 V below vdd, so the
-source must deliver its 20 uA with that much across it, and a source whose
-output resistance returns to vdd then delivers the same current at every
-supply. With the bench's 1 Mohm, iref moves by 0.17 to 0.24% from 1.08 to
-1.32 V (regulator bench, ``iref_drop_low_v``, ``iref_drop_high_v`` and
-``iref_change_pct``). An
-output resistance that returns to vss is not compensated, and 1 Mohm there
-would move iref by 1.2% and the rail by about 6 mV.
+supply is allowed. The iref pin is held below vdd by the drop given in the
+operating conditions, so the source must deliver its 20 uA with as little as
+0.14 V across it, and a source whose output resistance returns to vdd then
+delivers the same current at every supply. With the bench's 1 Mohm, iref
+moves by 0.13 to 0.26% from 1.08 to 1.32 V over the corners and crossings
+(regulator bench, ``iref_change_pct``). An output resistance that returns to
+vss is not compensated, and 1 Mohm there would move iref by 1.2% and the rail
+by about 6 mV.
 
 Layout
 ------

@@ -1021,9 +1021,12 @@ Frequency against temperature
 ``make temperature-record`` runs the model record at the four corners and
 settled steady runs at -40, 25 and 120 C at tt on the whole macro extracted
 (build/temperature_record/table.md). The oscillation reads 409.41260,
-407.45079 and 404.58212 MHz (band 0.9611, 0.9605 and 0.9594), and the model
-at 1.2 V sits +92.6, +87.6 and +78.6 ppm above it. The offset spans
-14.0 ppm over the range, against 19.8 ppm with the 1.8 pF Chp and 7.4 ppm
-before the regulator, where the
-design review had measured band 0.95856, 0.95808 and 0.95719. The datasheet
-gives the table beside the model.
+407.45079 and 404.58212 MHz (band 0.9611, 0.9605 and 0.9594) at the steady
+bench's 7 ps step, and the model at 1.2 V sits +92.6, +87.6 and +78.6 ppm
+above it. The step lowers the oscillation by (w h)^2/12, 27.0, 26.8 and
+26.4 ppm at these frequencies (see Half-step runs), so the model sits +65.5,
++60.8 and +52.2 ppm above the step-converged oscillation. At the 7 ps step
+the offset spans 14.0 ppm over the range, against 19.8 ppm with the 1.8 pF
+Chp and 7.4 ppm before the regulator, where the design review had measured
+band 0.95856, 0.95808 and 0.95719. The datasheet gives the table beside the
+model.

@@ -16,7 +16,8 @@ rest of the macro was drawn and the model was built, with the run or test that
 shows each case. They were not given to independent reviewers either. R26 to
 R29 come from a review of the drawn macro, and R30 to R35 from a review of the
 regulator's plan by a reviewer who had only the specification and the plan.
-R46 records a change made after a crossing run, with the run that shows it.
+R46 and R47 record changes made after the crossing and half-step runs, with
+the run that shows each.
 
 .. list-table::
    :header-rows: 1
@@ -331,9 +332,9 @@ R46 records a change made after a crossing run, with the run that shows it.
      - Every bench that ramps the supply raises iref on the same edge. The
        regulator takes its reference from the unfiltered diode through its own
        0.6 MHz filter, and the rail is within 5% by 1.5 to 2.3 us. The
-       reference input holds the pin 0.23 to 0.32 V below vdd, so the 1 Mohm
+       reference input holds the pin 0.14 to 0.41 V below vdd, so the 1 Mohm
        beside the source carries a nearly constant current and iref moves by
-       0.17 to 0.24% across the supply range in place of 1.2%.
+       0.13 to 0.26% across the supply range in place of 1.2%.
      - ``rail_startup`` (ramp bench, ``vreg_settle_us``) and
        ``line_regulation`` and ``iref_change_pct`` (regulator bench) at every
        corner, ``startup``
@@ -359,3 +360,9 @@ R46 records a change made after a crossing run, with the run that shows it.
      - misses ``zero_phase_gain`` at a crossing
      - Chp is 2.15 pF.
      - ``make crossings`` (ff_hot at three supplies)
+   * - R47
+     - The datasheet gave the iref drop from the corners alone (0.23 to
+       0.32 V) and steady frequencies without the 7 ps step's 27 ppm.
+     - misleads a user
+     - Drop over the crossings (0.14 to 0.41 V), step error stated.
+     - ``make crossings``, ``make halfstep``

@@ -33,7 +33,7 @@ Sensor Powered by Vibration Energy Harvesting", Section IV.A.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| flosonic_regulator | Reference input holding iref 0.23 to 0.32 V below vdd, PMOS pass mirrored 1:108 from the error amplifier's diode, whose drain a cascode holds at the rail, input pair comparing the rail (level-shifted by 4 uA over 59 kohm) with a replica of the pair over its source headroom, cascoded replica source, 0.6 MHz reference filter, 34 pF of cap_cmim on the rail in series with 260 ohm | vdd vss iref refdiode vsense vreg |
+| flosonic_regulator | Reference input holding iref a fixed drop below vdd, PMOS pass mirrored 1:108 from the error amplifier's diode, whose drain a cascode holds at the rail, input pair comparing the rail (level-shifted by 4 uA over 59 kohm) with a replica of the pair over its source headroom, cascoded replica source, 0.6 MHz reference filter, 34 pF of cap_cmim on the rail in series with 260 ohm | vdd vss iref refdiode vsense vreg |
 | flosonic_bias | Reference diode on refdiode with an rhigh ripple filter to nbias, PMOS reference, pair replica over 24 kohm for vcmref, cascode bias with a second filter | vdd vss iref nbias vcmref vcas |
 | flosonic_core | Cross-coupled pair M1 and M2 at 300 uA each, split sources, Chp of 2.15 pF, loads split into a fixed part and a part on pgate, cascoded fixed-load bias with 2 pF, 2.5 kohm rppd sense resistors, CL trim capacitor | vdd vss xp xn ga gb nbias pgate vcm |
 | flosonic_cmfb | Five-transistor OTA at 60 uA comparing vcm with vcmref, Miller-compensated onto vcm | vdd vss vcm vcmref nbias pgate |
@@ -87,6 +87,9 @@ oscillation at 407.451 MHz at tt, 404.579 MHz at ss_hot (120 C), 409.408 MHz
 at ss_cold and 409.419 MHz at ff_cold (-40 C), with 0.42, 0.45, 0.42 and
 0.39 V peak of differential swing and 1.24, 1.22, 1.26 and 1.25 mA from the
 supply. The rail sits at 0.846, 0.898, 0.933 and 0.790 V (regulator bench).
+The steady bench integrates at a fixed 7 ps step, whose trapezoidal rule
+lowers the frequency by (w h)^2/12, so the step-converged oscillation lies
+about 27 ppm above these frequencies.
 
 The rows marked own are the project's. The latch bench ramps the supply and
 the reference with a 60 mV gate offset of either sign, which offsets the
@@ -171,8 +174,9 @@ ss_hot reads -57.5, -56.3 and -57.4 dBc for 3, 10 and 30 MHz of ripple
 the ramp and the frequency settles within 10 ppm by 11.6 to 12.1 us
 (`make startup`), with the supply current rising to its final 1.22 to
 1.25 mA without overshoot, against a peak of 1.77 mA before. The oscillation
-at tt sits 79 to 93 ppm below the model's zero-phase frequency from 120 to
--40 C (`make temperature-record`).
+at tt, step-converged, sits 52 to 66 ppm below the model's zero-phase
+frequency from 120 to -40 C (`make temperature-record`, less the 7 ps step's
+27 ppm).
 
 Against the targets set for the regulator: the large-signal pushing of 3 ppm
 or less at every corner is met (0.32 ppm at most), pushing_mismatch of 3 ppm
@@ -272,8 +276,9 @@ the rail. The diode's drain therefore sits at the rail, the 1:108 ratio holds as
 the pass nears the edge of saturation at low supply, and the loop's dc gain is
 31 to 36 dB (regulator bench, extracted). The reference enters through the
 regulator's input, a PMOS common-gate device whose gate sits a fixed drop below
-vdd, so the iref pin stays 0.23 to 0.32 V below vdd and a source whose output
-resistance returns to vdd delivers the same current at every supply. The bias
+vdd, so the iref pin stays 0.14 to 0.41 V below vdd over the operating ranges
+(the datasheet's operating conditions) and a source whose output resistance
+returns to vdd delivers the same current at every supply. The bias
 block's diode takes the current at refdiode. The rail moves 5.9 to 7.2 mV from
 1.08 to 1.32 V (regulator bench, extracted). The regulator draws 35 uA of its
 own at tt (flosonic_regulator, extracted), and at start-up the pass can carry at
