@@ -422,10 +422,11 @@ finite gain and the replica's own current. Two changes were made.
 
 The reference now enters through a PMOS common-gate device (XMin) whose gate
 sits a fixed drop below vdd, a PMOS diode's gate-source voltage (XMib) plus 2
-uA over 150 kohm (XRib). The pin is therefore held 0.23 to 0.32 V below vdd,
-the 1 Mohm, which stands for the source's output resistance to vdd, carries a
-nearly constant current, and iref moves by 0.17 to 0.24% across the range in
-place of 1.2% (regulator bench, ``iref_drop_low_v``, ``iref_drop_high_v`` and
+uA over 150 kohm (XRib). The pin is therefore held 0.23 to 0.32 V below vdd
+at the four corners, and 0.14 to 0.41 V over the crossings, since the rhigh
+corner moves the drop. The 1 Mohm, which stands for the source's output
+resistance to vdd, then carries a nearly constant current, and iref moves by
+0.17 to 0.24% across the range at the corners in place of 1.2% (regulator bench, ``iref_drop_low_v``, ``iref_drop_high_v`` and
 ``iref_change_pct``, whole macro extracted). The bias block's diode takes the
 current at refdiode. With 100 kohm the pin sat only 0.16 to 0.19 V below vdd
 at the corners' supplies (schematic), which leaves a real source little
