@@ -138,17 +138,17 @@ the steady bench at tt through `signoff sim` and reads the function row's
 verdict. tests/faults/trim_capacitor_doubled.patch draws and netlists the trim
 capacitor Cl twice as long, so the layout still matches its schematic and the
 frequency moves about 60 ppm while staying in the band. The load capacitance
-row catches it at ss_hot and one other corner (up to 507 fF), a thin catch now
+row catches it at ss_hot and one other corner (up to 504 fF), a thin catch now
 that Cl is 55 fF. tests/faults/core_layout_drain_typo.patch is a typo in the
 core's layout script that puts two fingers of M2 on xp, and LVS catches it.
 
 The last `.ci/run` on a clean clone (of the commit before this README's run
-times, with an empty HOME) exited 0 in 17.1 minutes on eight cores with
+times, with an empty HOME) exited 0 in 21.7 minutes on eight cores with
 nothing else running, and every configuration ends with SIGNOFF PASS. Of the
-run, the macro's rows took 8.5 minutes and its three planted circuit faults
-7.0, and the rest (set-up, 271 unit tests with 3 known misses, layouts and
-the seven configurations of the drawn cells) about one and a half minutes.
-Two earlier clean-clone runs of this design took 20.1 and 21.1 minutes. A
+run, the macro's rows took 9.5 minutes and its three planted circuit faults
+10.2, and the rest (set-up, 271 unit tests with 3 known misses, layouts and
+the seven configurations of the drawn cells) about two minutes. Clean-clone
+runs of the design before the larger Chp took 17.1 to 21.1 minutes. A
 steady run of the whole macro takes 2 to 3 minutes on one core and a ramp run
 about 4.
 
