@@ -654,8 +654,8 @@ and the rppd corner alone costs 0.61 dB, because it lowers the rail's level
 shift above the drains and the sense resistors.
 
 Three attempts were recorded, each as ``signoff sim`` of copies of the design
-at that crossing and at ss, 1.08 V, 120 C with bcs passives, where the
-low-frequency loop gain is a listed miss.
+on the schematic at that crossing and at ss, 1.08 V, 120 C with bcs passives,
+where the low-frequency loop gain is a listed miss.
 
 .. list-table::
    :header-rows: 1
@@ -689,7 +689,7 @@ triode. Chp is now 36.5 by 39.1 um (2.15 pF, 1.8 pF before). It leaves the
 low-frequency gain at ss, 1.08 V, 120 C and bcs where it was, since that
 figure is set at dc, where Chp is open. It raises the plateau near
 Chp/(C0 + CL) between 3 and 40 MHz by 1.4 dB, which sets the low-frequency
-row at ss_cold. On the whole macro extracted the fast and hot crossing reads
+row at ss_cold (-13.7 to -12.3 dB, whole macro extracted, ``signoff run``). On the whole macro extracted the fast and hot crossing reads
 6.49, 6.53 and 6.57 dB at 1.08, 1.2 and 1.32 V, and the two listed misses at
 ss, 1.08 V, 120 C and bcs read as before (-9.40 dB and 51.1 mV). The core is
 4.6 um taller, since Cl and Cpf sit above Chp.

@@ -68,6 +68,7 @@ for number, pattern in enumerate(SOURCE_ROWS):
 array_top = len(SOURCE_ROWS) * row_pitch
 
 # Chp, with sb on the bottom plate and sa on the top plate through a tab above it, left of Cl
+# as wide as Cpf, so the cell keeps its width, and taller than the array
 # the tab is level with the pair, so sa crosses the xp column on Metal4
 chp = mim(CHP_WIDTH, -CHP_WIDTH / 2, 0.9, CHP_LENGTH)
 for number in range(len(SOURCE_ROWS)):

@@ -157,7 +157,8 @@ row of the project's own. `signoff/pending` holds two rows missed at a
 crossing of the ranges that no locked corner reaches (`make crossings`):
 -9.40 dB of loop gain below 40 MHz and 51.1 mV of latch offset at ss, 1.08 V,
 120 C with bcs passives. At ff, 120 C with bcs passives the zero-phase gain
-reads 6.49, 6.53 and 6.57 dB at 1.08, 1.2 and 1.32 V. Three tests of the
+reads 6.49, 6.53 and 6.57 dB at 1.08, 1.2 and 1.32 V (`make crossings`,
+extracted). Three tests of the
 resonator part are kept as known misses (`xfail`). They compare the resonator's zero-phase crossings with the
 lossless resonances tabled in the Resonator section of the Flosonic
 architecture, from which the crossings sit 3.05 ppm inside, and a second test
